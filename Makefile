@@ -1,0 +1,50 @@
+# TORSA: 16-word x 16-bit SRAM hard macro on SKY130. Run from the project's root.
+#   make            the whole-macro march at typical, printing its figures
+#   make test       the Python tests, then the whole sign-off, then the pending list
+# Longer runs, recorded, not part of CI:
+#   make trim-sweep dv_sae_mv against trim code at every corner -> trim/codes.sp, trim/sweep.md
+#   make crossings  the read slice's shortest runs at the range's crossings (docs/crossings.md)
+# Generated netlists and stimulus (committed with their generators):
+#   make netlists   spice/colpair, column, array, torsa and row_decoder
+#   make stimulus   benches/march_stim.sp and benches/march_schedule.csv
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all march test pytest signoff pending trim-sweep netlists stimulus crossings clean
+
+all: march
+
+march:
+	signoff sim signoff/torsa.toml march --corner tt
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR; each configuration's log is kept
+signoff:
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  start=$$(date +%s); \
+	  signoff run $$c; \
+	  echo "== $$c took $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+trim-sweep:
+	$(PYTHON) trim/sweep.py --corners tt ss_cold ff_hot sf_hot fs_hot
+
+netlists:
+	$(PYTHON) spice/gen_row_decoder.py
+	$(PYTHON) spice/gen_parents.py
+
+stimulus:
+	$(PYTHON) benches/gen_march.py
+
+clean:
+	rm -rf build
