@@ -30,7 +30,8 @@ signoff:
 	  echo "== signoff run $$c"; \
 	  start=$$(date +%s); \
 	  signoff run $$c; \
-	  echo "== $$c took $$(( $$(date +%s) - start )) s"; \
+	  echo "== $$c took $$(( $$(date +%s) - start )) s; each bench's runs (R9):"; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$c .toml)/spec; \
 	done
 
 pending:

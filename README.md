@@ -43,12 +43,51 @@ is `torsa` in spice/torsa.spice.
 
 Every row of the locked limits (signoff/torsa.limits.toml) and the project's own rows
 (signoff/torsa.toml), each corner's figure, on the schematic netlist (no block is drawn yet).
-RESULTS_RUN
+The figures below come from `signoff run signoff/torsa.toml` (the whole sign-off, every bench
+at the five locked corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, sf_hot and
+fs_hot 1.62 V 85 C), run on this commit's design, all at trim code 1 (trim/codes.sp); the table
+was typed out by `python3 docs/results_table.py build/signoff/torsa/spec/values.csv
+signoff/torsa.toml`. A mismatch row shows the worst of its twenty seeds at each corner (the
+sigma, for sense_offset_sigma). Benches: march (whole macro) for function_typical,
+checkerboard_200mhz, power_up, read_access, read_energy, leakage, q_unchanged_on_writes and
+no_missed_toggles; read (read slice) for bitline_differential, read_slice_function and
+bl_restored; offset for sense_offset_sigma; snm for read_snm; cratio for replica_load_match.
+That run ended SIGNOFF OPEN in 22 minutes on 8 cores, its one planted fault caught.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | state |
+|---|---|---|---|---|---|---|---|
+| function_typical | = 512 bits | 512 |  |  |  |  | met (schematic) |
+| checkerboard_200mhz | = 512 bits | 512 | 512 | 512 | 512 | 512 | met (schematic) |
+| power_up | = 32 bits | 32 | 32 | 32 | 32 | 32 | met (schematic) |
+| read_access | <= 4 ns | 1.654 | 2.434 | 1.307 | 2.103 | 2.053 | met (schematic) |
+| bitline_differential | >= 100 mV | 820.1 | 954.5 | 810.5 | 754.6 | 539.2 | met (schematic) |
+| sense_offset_sigma | <= 20 mV | 7.87 | 7.419 | 8.125 | 7.846 | 8.053 | met (schematic) |
+| read_snm | >= 150 mV | 497.9 | 460.7 | 500.8 | 408.7 | 484.6 | met (schematic) |
+| read_energy | <= 3 pJ | 7.669 |  |  |  |  | missed (schematic) |
+| leakage | <= 2 nA |  |  | 11.55 |  |  | missed (stretch) (schematic) |
+| model_agreement | -15 to 15 mV |  |  |  |  |  | not measured |
+| trim_code | <= 0 codes |  |  |  |  |  | not measured |
+| trim_bench | <= 0  |  |  |  |  |  | not measured |
+| trim_reset | <= 0  |  |  |  |  |  | not measured |
+| trim_setup_slack | >= 0 ns |  |  |  |  |  | not measured |
+| trim_hold_slack | >= 0 ns |  |  |  |  |  | not measured |
+| trim_routed | <= 0 violations |  |  |  |  |  | not measured |
+| read_slice_function | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (schematic) |
+| bl_restored | <= 50 mV | 0.159 | 5.573 | 0.124 | 0.305 | 0.353 | met (schematic) |
+| q_unchanged_on_writes | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (schematic) |
+| no_missed_toggles | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (schematic) |
+| replica_load_match | 0.9 to 1.1 ratio | 1.07 | 1.066 | 1.08 | 1.065 | 1.073 | met (schematic) |
 
 Where a row is missed or not measured it stands in signoff/pending with its reason and best
-figure; the run prints that list. The stretch row (leakage) gates nothing.
+figure; the run prints that list. The stretch row (leakage) gates nothing. read_energy is
+missed by 2.6x: the per-block breakdown and the levers are in signoff/pending and
+docs/failures.md. The differential at sense-enable is far above the 100 mV row at every code
+(trim/sweep.md, `make trim-sweep`): the trim moves it by only 2-38% a code, short of design
+review R4's target (pending, r4-replica-term).
+
+Other figures of the same run (printed, no row): word-line pulse of the first read of word 5
+(`wl_pulse_ns`, bench march) 0.77 ns at tt, 1.05 ns at ss_cold, 0.61 ns at ff_hot, 0.94 ns at
+sf_hot and fs_hot; no Q bit moved on a write or deselected cycle at any corner.
 
 ## Sign-off: `signoff`
 
@@ -78,3 +117,4 @@ scipy, matplotlib and pytest from PyPI into build/venv) and calls `make test`. n
 | signoff/ | torsa.toml (cells, benches, project rows, faults), torsa.limits.toml (the locked limits, an equal copy), pending |
 | tests/ | pytest tests of measure/ and gen_march; tests/cases/ holds inputs the project wrote; tests/faults/ the planted-fault patches |
 | docs/ | review.md (design-review findings and their tests), failures.md (design failures, cause and fix), results_table.py |
+| tools/ | bench_times.py: each bench's run times from a signoff run's folders (R9), printed by `make test` |
