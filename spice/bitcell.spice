@@ -9,7 +9,8 @@
 XPUL Q  QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.063 as=0.044 pd=1.14 ps=0.63
 XPUR QB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.063 as=0.044 pd=1.14 ps=0.63
 * pull-downs: W/L 0.84/0.15 = 5.6 against the pass gate's 0.42/0.50 = 0.84, a beta
-* ratio of 6.7 (plan: >= 2); the read-disturbed node stays under 0.10 V at every corner.
+* ratio of 6.7 (plan: >= 2); the read-disturbed node stays at or under ~0.1 V (0.10 V at
+* ff_hot, scratch DC run).
 XPDL Q  QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.088 pd=1.98 ps=1.05
 XPDR QB Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.088 pd=1.98 ps=1.05
 * pass gates: minimum width, L 0.50. Design review R4: the longer L lowers the cell

@@ -19,7 +19,8 @@
 * Junction areas: ad = as = w x 0.29 um, pd = ps = 2 (w + 0.29) um, as for an
 * unshared contacted diffusion (estimate until drawn).
 .subckt control CLK CS WE RBL PREB WLEN RWLEN ISOB SAE WEN VDD VSS
-* ---- D1: clock delay, 4 slow inverters (l 0.35), ~0.3 ns at tt, ~0.5 ns at ss_cold.
+* ---- D1: clock delay, 4 slow inverters (l 0.35); with the pulse gate and the latch, ACC
+* sets ~0.56 ns after CLK at tt (scratch read slice).
 * It must exceed the registers' clock-to-Q plus the predecoder so that the word line
 * only rises on a settled address, and it tracks them over corners (same devices).
 XD1P1 CK1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.3 ps=2.3
@@ -30,7 +31,7 @@ XD1P3 CK3 CK2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2
 XD1N3 CK3 CK2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XD1P4 CKD CK3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XD1N4 CKD CK3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* ---- pulse width: 3 more slow inverters give CKDD = not(CKD) delayed ~0.18 ns; the set
+* ---- pulse width: 3 more slow inverters give CKDD = not(CKD), three delays late; the set
 * pulse lasts while CKD is high and CKDD still high: long enough for the latch's two
 * NAND delays at every corner, short against the cycle.
 XPWP1 PW1 CKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.3 ps=2.3
@@ -48,8 +49,8 @@ XPSN1 PSB CKD  PS1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=
 XPSN2 PS1 CKDD PS2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=0.3 ps=0.3
 XPSN3 PS2 CS   VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=0.3 ps=3.1
 * ---- access latch: cross-coupled NAND2s. ACC = NAND(PSB, ACCB), ACCB = NAND(ACC, RSTB).
-* nfets 1.5 in series, pfets 1.5: ACCB drives the WLEN and RWLEN gates (~9 fF) and
-* must switch within ~50 ps of the set pulse.
+* nfets 1.5 in series, pfets 1.5: ACCB drives the WLEN and RWLEN gates (~30 fF); ACC to
+* WLEN takes ~0.2 ns at tt (scratch read slice).
 XAP1 ACC  PSB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XAP2 ACC  ACCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XAN1 ACC  PSB  AN1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.22 pd=3.6 ps=0.3
@@ -64,7 +65,7 @@ XRP1 PR1  ACC VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 XRN1 PR1  ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XRP2 PREB PR1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XRN2 PREB PR1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-* ---- trip inverter on RBL, nfet 0.42 / pfet 1.26: ~2 fF on RBL (C_RBL ~ 21 fF); the
+* ---- trip inverter on RBL, nfet 0.42 / pfet 1.26: ~2 fF on RBL (C_RBL 26 fF, bench cratio); the
 * strong pfet puts its switching point above VDD/2, so the trip comes early on the
 * falling RBL. It drives the ISOB gate alone (the differential is frozen by ISOB, so
 * that path gets the fewest and lightest stages); TRIP2, two small inverters on, takes
@@ -88,10 +89,10 @@ XVP1 RV1   ACCB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=1.16 pd=
 XVP2 RWLEN TRIP2 RV1 VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=1.16 as=2.32 pd=0.3 ps=16.6
 XVN1 RWLEN ACCB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XVN2 RWLEN TRIP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* ---- ISOB = OR(TRIP, WE): NOR2 (pfets 3.0 in series, nfets 1.5; TRIP on the pfet next
+* ---- ISOB = OR(TRIP, WE): NOR2 (pfets 3.0 and 2.0 in series, nfets 1.5; TRIP on the pfet next
 * to the output) then a 4/8 inverter that drives 17 sense amplifiers' isolation gates
 * (~50 fF) and ~45 um of wire. The differential is frozen when ISOB rises: every
-* picosecond from the trip to here adds the bitline slope (~3 mV/ps at tt) to it (R4).
+* picosecond from the trip to here adds the bitline slope (~4 mV/ps at tt) to it (R4).
 XIP1 IS1  WE   VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.44 pd=6.6 ps=0.3
 XIP2 ISBB TRIP IS1 VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=0.3 ps=4.6
 XIN1 ISBB TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
@@ -100,7 +101,7 @@ XIP3 ISOB ISBB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=1
 XIN3 ISOB ISBB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * ---- SAE = AND(ISOB, ACC, not WE): NAND3(ISOB, ACC, WEB) reads ISOB itself, so SAE can
 * only follow the isolation; nfets 2.0 in series (0.67 effective), pfets 1.0. Then a
-* 5/10 inverter for 17 sense-amp feet (2 um each, ~45 fF) and ~45 um of wire. SAE falls
+* 5/10 inverter for 16 sense-amp feet (2 um each, ~45 fF) and ~45 um of wire. SAE falls
 * as soon as the reset clears ACC, while ISOB is still high (R1).
 XWBP WEB  WE   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XWBN WEB  WE   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -1,9 +1,10 @@
 * precharge: bitline precharge and equalise, PMOS, active-low PREB. Hand-written.
 * Ports: BL BLB PREB VDD.
-* Sizing: restore a fully written bitline (~45 fF with the sense amplifier's nodes
-* behind the open isolation) from 0 V in <= 1.0 ns at ss_cold (1.62 V, -40 C): the
-* average current needed is ~45 fF x 1.62 V / 0.6 ns ~ 120 uA; a 1.0/0.15 pfet gives
-* ~300 uA saturated at ss_cold, so the bitline is back within ~50 mV well inside 1 ns.
+* Sizing: restore a fully written bitline (C_BL 24 fF at tt with the sense amplifier's
+* nodes behind the open isolation, bench cratio) from 0 V in <= 1.0 ns at ss_cold (1.62 V,
+* -40 C): ~24 fF x 1.62 V / 0.6 ns ~ 65 uA on average, well inside what a 1.0/0.15 pfet
+* gives. Read slice (bench read): the deepest bitline is within 6 mV of vdd at the next
+* clock edge at ss_cold.
 .subckt precharge BL BLB PREB VDD
 XPBL BL  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=2.29 ps=2.29
 XPBR BLB PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=2.29 ps=2.29

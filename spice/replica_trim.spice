@@ -1,4 +1,5 @@
-* replica_trim: replica word-line drivers and the 3-bit trim. Hand-written.
+* replica_trim: replica word-line drivers and the 3-bit trim. Kept as text, no generator:
+* the four line stages below repeat one stage (the decoder's row) with nets renamed.
 * Ports: RWLEN WE TRIM0 TRIM1 TRIM2 RWL0 RWL1 RWL2 RWL4 VDD VSS.
 * The replica column's cells are grouped on four replica word lines: RWL0 carries 1
 * cell and is always driven; RWL1 1 cell, RWL2 2 cells, RWL4 4 cells, each driven only

@@ -43,28 +43,30 @@ is `torsa` in spice/torsa.spice.
 
 Every row of the locked limits (signoff/torsa.limits.toml) and the project's own rows
 (signoff/torsa.toml), each corner's figure, on the schematic netlist (no block is drawn yet).
-The figures below come from `signoff run signoff/torsa.toml` (the whole sign-off, every bench
-at the five locked corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, sf_hot and
-fs_hot 1.62 V 85 C), run on this commit's design, all at trim code 1 (trim/codes.sp); the table
-was typed out by `python3 docs/results_table.py build/signoff/torsa/spec/values.csv
+The figures below come from the whole sign-off, `signoff run signoff/torsa.toml`, as `make test`
+ran it inside `.ci/run` on a clean clone of commit 70b627d (every bench at the five locked
+corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V
+85 C, all at trim code 1 from trim/codes.sp); later commits change comments and documents
+only. The table was typed out by `python3 docs/results_table.py build/signoff/torsa/spec/values.csv
 signoff/torsa.toml`. A mismatch row shows the worst of its twenty seeds at each corner (the
 sigma, for sense_offset_sigma). Benches: march (whole macro) for function_typical,
 checkerboard_200mhz, power_up, read_access, read_energy, leakage, q_unchanged_on_writes and
 no_missed_toggles; read (read slice) for bitline_differential, read_slice_function and
 bl_restored; offset for sense_offset_sigma; snm for read_snm; cratio for replica_load_match.
-That run ended SIGNOFF OPEN in 22 minutes on 8 cores, its one planted fault caught.
+That run ended SIGNOFF OPEN; .ci/run took 23 minutes on 8 cores (the march, ~22 minutes a
+corner, runs its five corners in parallel), and its one planted fault was caught.
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | state |
 |---|---|---|---|---|---|---|---|
 | function_typical | = 512 bits | 512 |  |  |  |  | met (schematic) |
 | checkerboard_200mhz | = 512 bits | 512 | 512 | 512 | 512 | 512 | met (schematic) |
 | power_up | = 32 bits | 32 | 32 | 32 | 32 | 32 | met (schematic) |
-| read_access | <= 4 ns | 1.654 | 2.434 | 1.307 | 2.103 | 2.053 | met (schematic) |
-| bitline_differential | >= 100 mV | 820.1 | 954.5 | 810.5 | 754.6 | 539.2 | met (schematic) |
+| read_access | <= 4 ns | 1.661 | 2.433 | 1.306 | 2.103 | 2.052 | met (schematic) |
+| bitline_differential | >= 100 mV | 817 | 945.7 | 809.1 | 752.5 | 536.1 | met (schematic) |
 | sense_offset_sigma | <= 20 mV | 7.87 | 7.419 | 8.125 | 7.846 | 8.053 | met (schematic) |
 | read_snm | >= 150 mV | 497.9 | 460.7 | 500.8 | 408.7 | 484.6 | met (schematic) |
-| read_energy | <= 3 pJ | 7.669 |  |  |  |  | missed (schematic) |
-| leakage | <= 2 nA |  |  | 11.55 |  |  | missed (stretch) (schematic) |
+| read_energy | <= 3 pJ | 7.67 |  |  |  |  | missed (schematic) |
+| leakage | <= 2 nA |  |  | 11.63 |  |  | missed (stretch) (schematic) |
 | model_agreement | -15 to 15 mV |  |  |  |  |  | not measured |
 | trim_code | <= 0 codes |  |  |  |  |  | not measured |
 | trim_bench | <= 0  |  |  |  |  |  | not measured |
@@ -93,8 +95,9 @@ sf_hot and fs_hot; no Q bit moved on a write or deselected cycle at any corner.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`); the project writes no runner, parser or judge of its own for what it checks.
-Only a last line of **SIGNOFF PASS** is signed off. Today's last line is SIGNOFF OPEN (every
-failing item is on the pending list) or SIGNOFF FAIL; neither is a sign-off.
+Only a last line of **SIGNOFF PASS** is signed off. Today's last line is SIGNOFF OPEN: every
+failing item is on the pending list, and that is not a sign-off (SIGNOFF FAIL, which CI stops on,
+would mean a failing item that is not listed).
 
 ## Two commands on a fresh machine
 

@@ -30,7 +30,7 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
    delay from the replica trip to ISOB (~170 ps at tt) times the bitline slope (~4 mV/ps) is
    larger than the replica term, so a code moves the differential by only 1.4-38%. Open;
    signoff/pending r4-replica-term.
-6. **Read energy 2.6x the limit.** 7.67 pJ at tt against 3.0 (signoff run, bench march). A
+6. **Read energy 2.6x the limit.** 7.67 pJ at tt against 3.0 (.ci/run on a clean clone, signoff run, bench march). A
    split-supply scratch march of the first cut put it in the flip-flops' clocking (1.0 pJ),
    the control's drivers and delay chains (1.5), the replica trim's three fully loaded lines
    (1.0), the bitlines' ~1.6 V swing (1.2), the decoder (0.6) and the out latches and Q (0.7).

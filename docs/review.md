@@ -17,7 +17,7 @@ results table and in the logs of the runs named.
 | R6 | word line stays up long after the trip | control: TRIP2 ends WLEN and RWLEN through one gate; bench march prints `wl_pulse_ns` (word line 5, first read) and `e_read_pj` | run, printed |
 | R7 | the trim's stopping rule does not protect the 100 mV row | comes with the trim-search controller and the model (signoff/pending `trim-controller`, `model`): controller bench cases "codes 0-2 fail the margin returns 4" and "no code passes returns 7 and fail". trim/sweep.py already uses the rule's margin (115 mV) and one code of guard | not built yet |
 | R8 | one code per die over supply and temperature | comes with the corner closing and the crossing runs (signoff/pending `crossings`) | not built yet |
-| R9 | simulation-time budget | .ci/run prints its set-up and wall time; `make signoff` prints each configuration's time, and signoff's report (build/signoff/torsa/report.json) holds each bench run; the power-up check opens the march (one whole-macro run a corner) | run |
+| R9 | simulation-time budget | .ci/run prints its set-up and wall time; `make signoff` prints each configuration's time and, through tools/bench_times.py, each bench's runs, their sum and the longest (CI log); the power-up check opens the march (one whole-macro run a corner). Last .ci/run: 23 min on 8 cores, march ~22 min a corner in parallel, read 105 runs 1200 s, offset 100 runs 126 s | run |
 | R10 | leakage per bit | bench march: standby tail, `i_leak_na_per_bit`, stretch row `leakage` at ff_hot; cell L is the lever (pull-up L 0.30, pass gate L 0.50) | run, printed |
 
 ## Second review of the plan (issue 4)
@@ -28,5 +28,5 @@ entered here and in the pending list, and each comes with its part.
 
 | case | what it says, in short | rule entered for the part | state |
 |---|---|---|---|
-| 1 | A model macro that fails reads below 115 mV stops the search at a higher code than a die, which fails only below its own offset; the die ships at a code no row ran, below 100 mV | The replica is sized so that code 1, the lowest the search can return, gives at least 115 mV on the worst of twenty seeds at every corner and crossing; the model macro also fails a read on the sense-amp offset, as silicon does, so both decide on the same physics. Run: code 1 is today's code at every corner, and its worst of twenty seeds is 539 mV (fs_hot) in the signoff run's bitline_differential row (bench read, README); every code gives at least 0.58 V nominal (trim/sweep.md). So the first half holds at the locked corners; the crossings are not run yet, and the offset-failing model comes with the model | not built yet (signoff/pending `review2-case1`) |
+| 1 | A model macro that fails reads below 115 mV stops the search at a higher code than a die, which fails only below its own offset; the die ships at a code no row ran, below 100 mV | The replica is sized so that code 1, the lowest the search can return, gives at least 115 mV on the worst of twenty seeds at every corner and crossing; the model macro also fails a read on the sense-amp offset, as silicon does, so both decide on the same physics. Run: code 1 is today's code at every corner, and its worst of twenty seeds is 536 mV (fs_hot) in the bitline_differential row of the signoff run that .ci/run made (bench read, README); every code gives at least 0.58 V nominal (trim/sweep.md). So the first half holds at the locked corners; the crossings are not run yet, and the offset-failing model comes with the model | not built yet (signoff/pending `review2-case1`) |
 | 2 | Crossing runs keep each corner's own code, not the code a production die keeps after the 1.62 V / 85 C trim | For each process the search runs at 1.62 V and 85 C and that code is used in all its crossing runs, including one at the locked corner's own supply and temperature; the locked rows are left as they are | not built yet (signoff/pending `review2-case2`) |
