@@ -84,10 +84,11 @@ Where a row is missed or not measured it stands in signoff/pending with its reas
 figure; the run prints that list. The stretch row (leakage) gates nothing. read_energy is
 missed by 2.6x: the per-block breakdown and the levers are in signoff/pending and
 docs/failures.md. The differential at sense-enable is far above the 100 mV row at every code
-(trim/sweep.md, `make trim-sweep`): the trim moves it by only 2-38% a code, short of design
+(trim/sweep.md, `make trim-sweep`): the trim moves it by only 1.4-38% a code, short of design
 review R4's target (pending, r4-replica-term).
 
-Other figures of the same run (printed, no row): word-line pulse of the first read of word 5
+Other figures (printed, no row), from the same `signoff run` made in the work tree on commit
+4786de8, the same circuits with the parents' netlist lines in another order: word-line pulse of the first read of word 5
 (`wl_pulse_ns`, bench march) 0.77 ns at tt, 1.05 ns at ss_cold, 0.61 ns at ff_hot, 0.94 ns at
 sf_hot and fs_hot; no Q bit moved on a write or deselected cycle at any corner.
 
