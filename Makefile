@@ -3,7 +3,7 @@
 #   make test       the Python tests, then the whole sign-off, then the pending list
 # Longer runs, recorded, not part of CI:
 #   make trim-sweep dv_sae_mv against trim code at every corner -> trim/codes.sp, trim/sweep.md
-#   make crossings  the read slice's shortest runs at the range's crossings (docs/crossings.md)
+#   make crossings  the read slice's shortest runs at the range's crossings (doc/crossings.md)
 # Generated netlists and stimulus (committed with their generators):
 #   make netlists   spice/colpair, column, array, torsa and row_decoder
 #   make stimulus   benches/march_stim.sp and benches/march_schedule.csv

@@ -36,19 +36,15 @@ def data_column(precharge: str) -> list:
 def colpair():
     wl = " ".join(f"WL{r}" for r in range(ROWS))
     L = [HEADER.format(name="colpair", what=(
-        "Critical column pair: data column 0 (16 bit cells, precharge, sense amplifier) and the\n"
-        "* 16-cell replica column with its precharge. RBL carries the data bitline's periphery as\n"
-        "* dummies drawn as their originals (design review R3): a sense amplifier input (foot off,\n"
-        "* isolation on ISOB like the real one), an out-latch input behind it (SAE low) and a\n"
-        "* write driver (WEN low), so C_RBL equals C_BL. Replica cells 0-7 sit on RWL0 (cell 0),\n"
-        "* RWL1 (cell 1), RWL2 (cells 2-3), RWL4 (cells 4-7); cells 8-15 have their word line at VSS.")),
-        f".subckt colpair BL BLB RBL {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE SO SOB VDD VSS"]
+        "Critical column pair: data column 0 and the replica column, all 16 replica cells on RWL.\n"
+        "* Replica selects: cell 0 always on, cell 1 SEL1, cells 2-3 SEL2, cells 4-7 SEL4, 8-15 off.")),
+        f".subckt colpair BL BLB RBL {wl} RWL SEL1 SEL2 SEL4 PREB ISOB SAE SO SOB VDD VSS"]
     L += data_column("XPD")
-    rwl = ["RWL0", "RWL1", "RWL2", "RWL2", "RWL4", "RWL4", "RWL4", "RWL4"] + ["VSS"] * 8
+    sel = ["VDD", "SEL1", "SEL2", "SEL2", "SEL4", "SEL4", "SEL4", "SEL4"] + ["VSS"] * 8
     for r in range(ROWS):
-        L.append(f"XR{r} RBL RBLB {rwl[r]} VDD VSS replica_cell")
+        L.append(f"XR{r} RBL RBLB RWL {sel[r]} VDD VSS replica_cell")
     L += ["XPR RBL RBLB PREB VDD precharge",
-          "* dummy periphery on the replica bitline (R3)",
+          "* dummy periphery on the replica bitline, so that C_RBL equals C_BL (R3)",
           "XDSA RBL RBLB ISOB VSS RSO RSOB VDD VSS sense_amp",
           "XDOL RSO RSOB VSS RQ VDD VSS out_latch",
           "XDWD RBL RBLB VSS VSS VDD VSS write_driver",
@@ -75,8 +71,8 @@ def array():
     d = " ".join(f"D{b}" for b in range(BITS))
     q = " ".join(f"Q{b}" for b in range(BITS))
     L = [HEADER.format(name="array", what="The 16x16 array: colpair (column 0 and the replica), column 0's write driver and out latch, columns 1-15."),
-         f".subckt array {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN {d} {q} RBL VDD VSS",
-         f"XCP BL0 BLB0 RBL {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE SO0 SOB0 VDD VSS colpair",
+         f".subckt array {wl} RWL SEL1 SEL2 SEL4 PREB ISOB SAE WEN {d} {q} RBL VDD VSS",
+         f"XCP BL0 BLB0 RBL {wl} RWL SEL1 SEL2 SEL4 PREB ISOB SAE SO0 SOB0 VDD VSS colpair",
          "XWD0 BL0 BLB0 D0 WEN VDD VSS write_driver",
          "XOL0 SO0 SOB0 SAE Q0 VDD VSS out_latch"]
     for b in range(1, BITS):
@@ -106,16 +102,14 @@ def torsa():
           "XFCS CS CLK CSQ VDD VSS dff",
           "XCTL CLK CSQ WEQ RBL PREB WLEN RWLEN ISOB SAE WEN VDD VSS control",
           f"XDEC AQ0 AQ1 AQ2 AQ3 WLEN {wl} VDD VSS row_decoder",
-          "XRT RWLEN WEQ TRIM0 TRIM1 TRIM2 RWL0 RWL1 RWL2 RWL4 VDD VSS replica_trim",
-          f"XARR {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN {dq} {q} RBL VDD VSS array"]
+          "XRT RWLEN WEQ TRIM0 TRIM1 TRIM2 RWL SEL1 SEL2 SEL4 VDD VSS replica_trim",
+          f"XARR {wl} RWL SEL1 SEL2 SEL4 PREB ISOB SAE WEN {dq} {q} RBL VDD VSS array"]
     for net in ["PREB", "ISOB", "SAE", "WEN"]:
         L.append(f"CW{net} {net} VSS {C_CTL}")
     L.append(f"CWWLEN WLEN VSS {C_DEC}")
     L.append(f"CWRWLEN RWLEN VSS {C_DEC}")
-    # each replica word line carries a word line's wire estimate as well as a row's gate
-    # load (in replica_trim), so its slope is a word line's: drawn, this is dummy wire
-    for n in ["RWL0", "RWL1", "RWL2", "RWL4"]:
-        L.append(f"CW{n} {n} VSS {C_WL}")
+    # the replica word line runs across the macro as a word line does
+    L.append(f"CWRWL RWL VSS {C_WL}")
     for a in range(4):
         L.append(f"CWAQ{a} AQ{a} VSS {C_DEC}")
     for b in range(BITS):
