@@ -60,8 +60,8 @@ XFWE WE CLK WEQ VDD 0 dff
 XFCS CS CLK CSQ VDD 0 dff
 XCTL CLK CSQ WEQ RBL PREB WLEN RWLEN ISOB SAE WEN VDD 0 control
 XDEC AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
-XRT RWLEN WEQ TRIM0 TRIM1 TRIM2 RWL0 RWL1 RWL2 RWL4 VDD 0 replica_trim
-XCP BL0 BLB0 RBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE SO0 SOB0 VDD 0 colpair
+XRT RWLEN WEQ TRIM0 TRIM1 TRIM2 RWL SEL1 SEL2 SEL4 VDD 0 replica_trim
+XCP BL0 BLB0 RBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL SEL1 SEL2 SEL4 PREB ISOB SAE SO0 SOB0 VDD 0 colpair
 XWD0 BL0 BLB0 D0 WEN VDD 0 write_driver
 VD0 D0 0 0
 XOL0 SO0 SOB0 SAE Q0 VDD 0 out_latch
@@ -111,10 +111,7 @@ CWWLEN WLEN 0 4f
 CWRWLEN RWLEN 0 4f
 CWWL0 WL0 0 5f
 CWWL1 WL1 0 5f
-CWR0 RWL0 0 5f
-CWR1 RWL1 0 5f
-CWR2 RWL2 0 5f
-CWR4 RWL4 0 5f
+CWRWL RWL 0 5f
 
 * stored data: column 0 row 0 holds 1 (Q high), row 1 holds 0; the other cells 0
 .ic v(xcp.xc0.q)={vdd} v(xcp.xc0.qb)=0 v(xcp.xc1.q)=0 v(xcp.xc1.qb)={vdd}
@@ -122,7 +119,7 @@ CWR4 RWL4 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(bl0) v(blb0) v(isob) v(sae) v(q0) v(rbl) v(wl0) v(wl1) v(half) v(preb) v(xctl.acc) v(xctl.trip) v(wlen) v(rwl0) v(so0) v(sob0) v(csq)
+save v(clk) v(bl0) v(blb0) v(isob) v(sae) v(q0) v(rbl) v(wl0) v(wl1) v(half) v(preb) v(xctl.acc) v(xctl.trip) v(wlen) v(rwl) v(rwlen) v(xctl.trip2) v(xctl.accb) v(so0) v(sob0) v(csq)
 tran 5p 14n 0 20p
 meas tran tclk1 when v(clk)=v(half) rise=1
 meas tran tclk2 when v(clk)=v(half) rise=2
