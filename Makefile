@@ -1,28 +1,35 @@
 # TORSA: 16-word x 16-bit SRAM hard macro on SKY130. Run from the project's root.
 #   make            the whole-macro march at typical, printing its figures
-#   make test       the Python tests, then the whole sign-off, then the pending list
+#   make test       the Python tests, the drawn column pair, the whole sign-off, the pending list
+#   make gds        build/gds/colpair.gds from layout/colpair.py (never committed)
 # Longer runs, recorded, not part of CI:
 #   make trim-sweep dv_sae_mv against trim code at every corner -> trim/codes.sp, trim/sweep.md
 #   make crossings  the read slice's shortest runs at the range's crossings (doc/crossings.md)
+#   make energy     read energy per block at tt: `make march`, then its split-supply copy
 # Generated netlists and stimulus (committed with their generators):
 #   make netlists   spice/colpair, column, array, torsa and row_decoder
 #   make stimulus   benches/march_stim.sp and benches/march_schedule.csv
 
 PYTHON ?= python3
+# the Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all march test pytest signoff pending trim-sweep netlists stimulus crossings clean
+.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy clean
 
 all: march
 
 march:
 	signoff sim signoff/torsa.toml march --corner tt
 
-test: pytest signoff pending
+test: pytest gds signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+gds:
+	$(KLAYOUT_PYTHON) layout/colpair.py build/gds/colpair.gds
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR; each configuration's log is kept
 signoff:
@@ -40,12 +47,17 @@ pending:
 trim-sweep:
 	$(PYTHON) trim/sweep.py --corners tt ss_cold ff_hot sf_hot fs_hot
 
+energy: march
+	$(PYTHON) tools/energy.py
+
 netlists:
 	$(PYTHON) spice/gen_row_decoder.py
 	$(PYTHON) spice/gen_parents.py
 
 stimulus:
 	$(PYTHON) benches/gen_march.py
+
+crossings: ; $(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -7,11 +7,7 @@ Vdd VDD 0 {vdd}
 Vhi HI 0 {vdd-0.1}
 Vlo LO 0 {vdd-0.6}
 Vpre PREB 0 PWL(0 0 0.5n 0 0.6n {vdd})
-XCP BL BLB RBL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PREB 0 0 SO SOB VDD 0 colpair
-* the data column's own write driver and out latch hang on BL (outside colpair), as in
-* the array
-XWD BL BLB 0 0 VDD 0 write_driver
-XOL SO SOB 0 Q VDD 0 out_latch
+XCP BL BLB RBL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PREB 0 0 0 0 Q SO SOB VDD 0 colpair
 * the control's trip inverter sits on RBL in the macro: the control block itself, idle
 * (CLK, CS and WE low), its outputs left on their own nets
 XCTL 0 0 0 RBL CPREB CWLEN CRWLEN CISOB CSAE CWEN VDD 0 control

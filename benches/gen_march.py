@@ -11,10 +11,11 @@ here makes the complement of its port: `V_<PORT> <PORT>_n 0 PWL(...)`, logic 1 a
 0 V on <PORT>_n, logic 0 is {vdd} (a brace expression, so the corner's supply applies). Edges
 take 100 ps and are centred on the nominal instants below.
 
-Timing. The macro's supply ramps 0 -> vdd over the first 1 us with CLK low (bench march does
-this); every port stays low until the first cycle. Cycle k has its CLK rising edge at
+Timing. The macro's supply ramps 0 -> vdd over the first 50 ns with CLK low (bench march does
+this from `.param t_ramp` here); every port stays low until the first cycle, 30 ns after the
+ramp. Cycle k has its CLK rising edge at
 
-    t_k = 1.1 us + k * 5 ns        (200 MHz, duty 50 %: CLK falls at t_k + 2.5 ns),
+    t_k = 80 ns + k * 5 ns         (200 MHz, duty 50 %: CLK falls at t_k + 2.5 ns),
 
 and its inputs CS, WE, A, D change at t_k - 2.5 ns, on the falling edge before: setup and hold
 are 2.5 ns each. After the last cycle (K cycles) CLK stays low and CS = 0 for a 20 ns standby
@@ -49,7 +50,8 @@ HERE = Path(__file__).resolve().parent
 STIM = HERE / "march_stim.sp"
 SCHEDULE = HERE / "march_schedule.csv"
 
-T_FIRST_PS = 1_100_000      # first CLK rise, 100 ns after the 1 us supply ramp
+T_RAMP_PS = 50_000          # the macro's supply ramp
+T_FIRST_PS = 80_000         # first CLK rise, 30 ns after the ramp
 PERIOD_PS = 5_000           # 200 MHz
 EDGE_PS = 100               # every edge, centred on its instant
 TAIL_PS = 20_000            # standby tail after the last cycle
@@ -149,8 +151,9 @@ def stimulus_text(cycles):
         "* Regenerate with `python3 benches/gen_march.py`; benches/march_schedule.csv is its twin.",
         "* Each source drives the input of the port's bench inverter, so it is the port's complement:",
         "* port at 1 = 0 V on <PORT>_n, port at 0 = {vdd}. Edges 100 ps, centred on the instants.",
-        f"* {len(cycles)} cycles at {PERIOD_PS / 1000:g} ns, first CLK rise at {T_FIRST_PS / 1e6:g} us,"
-        f" then a {TAIL_PS / 1000:g} ns standby tail (CLK low, CS = 0).",
+        f"* Supply ramp {T_RAMP_PS / 1000:g} ns; {len(cycles)} cycles at {PERIOD_PS / 1000:g} ns, first CLK rise"
+        f" at {T_FIRST_PS / 1000:g} ns, then a {TAIL_PS / 1000:g} ns standby tail (CLK low, CS = 0).",
+        f".param t_ramp = {T_RAMP_PS}e-12",
         f".param t_stop = {t_stop_ps(cycles)}e-12",
     ]
     for port, changes in port_levels(cycles).items():

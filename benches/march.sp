@@ -1,12 +1,5 @@
-* march: the whole TORSA macro in transistors. The supply ramps 0 -> vdd in 1 us with
-* CLK low; then, at 200 MHz: two words written and read back (power-up), a read of a
-* known word, checkerboard written to rows 0-15 and read 0-15, its inverse written and
-* read 15 down to 0 (R5), with deselected and WE-toggling cycles between; then the clock
-* stops, the macro is deselected, and a 20 ns standby tail gives the leakage.
-* The stimulus and its schedule are generated (benches/gen_march.py); measure/march.py
-* reads march.dat and the schedule and prints power_up_bits_correct, bits_correct,
-* t_access_ns, missed_toggles, q_changes_on_writes (R2), e_read_pj, i_leak_na_per_bit.
-* This deck prints wl_pulse_ns (R6): word line 5's pulse in the power-up read of word 5.
+* march: the whole macro through the generated stimulus (benches/gen_march.py); measure/march.py
+* prints its figures from march.dat, and this deck prints wl_pulse_ns, word line 5's first pulse (R6)
 .include $ROOT/trim/codes.sp
 .include $ROOT/benches/march_stim.sp
 .include $ROOT/spice/column.spice
@@ -17,7 +10,7 @@
 .param t2 = {floor(trim_code/4)}
 
 * the macro's supply ramps; the bench drivers have their own supply, on from the start
-Vdd VDD 0 PWL(0 0 1u {vdd})
+Vdd VDD 0 PWL(0 0 {t_ramp} {vdd})
 Vbench VB 0 {vdd}
 Vhalf HALF 0 {vdd/2}
 
@@ -87,6 +80,8 @@ CQ15 Q15 0 10f
 * TSTOP is the generated schedule's t_stop (benches/march_stim.sp); TMAX 100 ps lets the
 * ramp and the standby take long steps while every PWL corner is a breakpoint
 .tran 10p {t_stop} 0 100p
+* KLU, not this build's default Sparse 1.3: half the CPU time on the whole macro (tt, signoff sim)
+.options klu
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out the README's results table from a signoff run's spec/values.csv.
 
-    python3 docs/results_table.py build/signoff/torsa/spec/values.csv signoff/torsa.toml
+    python3 doc/results_table.py build/signoff/torsa/spec/values.csv signoff/torsa.toml
 
 One line a row of the configuration (locked and project rows), in its order: the limit, the
 figure at each locked corner (for a mismatch row the worst of its samples at that corner, or

@@ -173,7 +173,7 @@ def measure(data, cycles, period):
         return int(np.interp(instant, time, q[bit]) >= vth)
 
     correct = {"power_up": 0, "checker": 0}
-    delays, missed, moved, energies = [], 0, 0, []
+    delays, missed, moved, energies, windows = [], 0, 0, [], []
     for k, cycle in enumerate(cycles):
         start, stop = t_clk[k], t_end[k]
         sample = stop - SAMPLE_BEFORE
@@ -185,6 +185,7 @@ def measure(data, cycles, period):
             if cycle["phase"] in CHECKER_PHASES:
                 correct["checker"] += right
                 energies.append(integral(time, power, start, stop))
+                windows.append((start, stop))
             if cycle["phase"] in TIMED_PHASES and cycle["q_before"] is not None:
                 for bit in range(Q_BITS):
                     new, old = (cycle["data"] >> bit) & 1, (cycle["q_before"] >> bit) & 1
@@ -216,7 +217,7 @@ def measure(data, cycles, period):
         "q_changes_on_writes": moved,
         "e_read_pj": float(np.mean(energies)) * 1e12,
         "i_leak_na_per_bit": leak / CELLS * 1e9,
-    }, {"timed": len(delays), "worst_cycle": worst[1], "worst_bit": worst[2], "vdd": vdd}
+    }, {"timed": len(delays), "worst_cycle": worst[1], "worst_bit": worst[2], "vdd": vdd, "read_windows": windows}
 
 
 def main(argv=None):

@@ -59,7 +59,7 @@ def test_power_up_is_the_first_four_cycles():
 
 def test_cycles_five_ns_apart():
     t = np.array([float(x["t_rise_ns"]) for x in rows()])
-    assert t[0] == pytest.approx(1100.0)
+    assert t[0] == pytest.approx(80.0)
     assert np.allclose(np.diff(t), 5.0)
     assert [int(x["cycle"]) for x in rows()] == list(range(len(t)))
 
@@ -120,7 +120,11 @@ def test_pwl_is_the_complement_of_each_port():
 
 def test_ports_low_before_and_standby_after():
     src = sources()
-    t_stop = float(re.search(r"\.param t_stop = (\S+)", (ROOT / "benches" / "march_stim.sp").read_text())[1])
+    text = (ROOT / "benches" / "march_stim.sp").read_text()
+    t_stop = float(re.search(r"\.param t_stop = (\S+)", text)[1])
+    t_ramp = float(re.search(r"\.param t_ramp = (\S+)", text)[1])
+    first = float(rows()[0]["t_rise_ns"]) * 1e-9
+    assert t_ramp == pytest.approx(50e-9) and first - 2.5e-9 - t_ramp == pytest.approx(27.5e-9)
     last = float(rows()[-1]["t_rise_ns"]) * 1e-9
     assert t_stop == pytest.approx(last + 5e-9 + 20e-9)
     assert t_stop == pytest.approx(last + 5e-9 + march.TAIL)             # what measure.march reads to
@@ -128,7 +132,7 @@ def test_ports_low_before_and_standby_after():
         assert np.all(np.diff(times) > 0), name
         changes = np.nonzero(np.diff(volts))[0]
         assert np.allclose(np.diff(times)[changes], 100e-12), name     # 100 ps edges
-        assert times[1] >= 1.1e-6 - 2.5e-9 - 50e-12 - 1e-15, name       # nothing moves during the ramp
-        assert np.all(volts[times <= 1.0975e-6 - 50e-12] == VDD), name  # every port low until then
+        assert times[1] >= first - 2.5e-9 - 50e-12 - 1e-15, name        # nothing moves during the ramp
+        assert np.all(volts[times <= first - 2.5e-9 - 50e-12] == VDD), name   # every port low until then
     for when in np.linspace(last + 2.6e-9, t_stop, 50):
         assert at(src["CLK"], when) == VDD and at(src["CS"], when) == VDD   # CLK and CS low

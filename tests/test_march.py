@@ -69,7 +69,7 @@ class Macro:
                     now = (word >> bit) & 1
                     ramp(q[bit], t_clk + 1.0e-9, VDD * now, VDD * (1 - now))
                     ramp(q[bit], t_clk + 2.0e-9, VDD * (1 - now), VDD * now)
-        vdd = [(0.0, 0.0), (1e-6, VDD)]
+        vdd = [(0.0, 0.0), (self.cycles[0]["t_rise"] / 2, VDD)]     # ramp done before the first cycle
         i = [(0.0, -I_LEAK)]
         for c in self.cycles:
             if c["op"] == "R":

@@ -1,0 +1,95 @@
+* read slice of TORSA, shared by the read and trim_step benches: bench drivers, the read path
+* (registers, control, decoder, replica trim, the drawn column pair), full rows on WL0 and WL1
+* and the macro's loads. The deck gives the sources CLK_n, CS_n, WE_n, A0_n..A3_n, T0_n..T2_n.
+* SUPPLIES: the macro's, and a separate bench supply for the input drivers
+Vdd VDD 0 {vdd}
+Vbench VB 0 {vdd}
+Vhalf HALF 0 {vdd/2}
+
+* bench drivers: each input through its own CMOS inverter on the bench supply; the PWL
+* sources give the complement. CLK edges 100 ps; first rise at 2 ns.
+.subckt benchinv A Y VB
+XP Y A VB VB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XN Y A 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+.ends benchinv
+* the clock's bench inverter is larger: CLK carries 22 registers and the control (~60 fF),
+* and gets ~100 ps edges from it
+.subckt benchclk A Y VB
+XP Y A VB VB sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN Y A 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+.ends benchclk
+XBCLK CLK_n CLK VB benchclk
+XBCS CS_n CS VB benchinv
+XBWE WE_n WE VB benchinv
+XBA0 A0_n A0 VB benchinv
+XBA1 A1_n A1 VB benchinv
+XBA2 A2_n A2 VB benchinv
+XBA3 A3_n A3 VB benchinv
+XBT0 T0_n TRIM0 VB benchinv
+XBT1 T1_n TRIM1 VB benchinv
+XBT2 T2_n TRIM2 VB benchinv
+
+* the macro's read path
+XFA0 A0 CLK AQ0 VDD 0 dff
+XFA1 A1 CLK AQ1 VDD 0 dff
+XFA2 A2 CLK AQ2 VDD 0 dff
+XFA3 A3 CLK AQ3 VDD 0 dff
+XFWE WE CLK WEQ VDD 0 dff
+XFCS CS CLK CSQ VDD 0 dff
+XCTL CLK CSQ WEQ RBL PREB WLEN RWLEN ISOB SAE WEN VDD 0 control
+XDEC AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
+XRT RWLEN WEQ TRIM0 TRIM1 TRIM2 RWL0 RWL1 RWL2 RWL4 VDD 0 replica_trim
+XCP BL0 BLB0 RBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN D0 Q0 SO0 SOB0 VDD 0 colpair
+VD0 D0 0 0
+CQ0 Q0 0 12f
+* the other 15 cells of rows 0 and 1 (word-line load); their bitlines held at the
+* precharge level
+XR0C1 VDD VDD WL0 VDD 0 bitcell
+XR0C2 VDD VDD WL0 VDD 0 bitcell
+XR0C3 VDD VDD WL0 VDD 0 bitcell
+XR0C4 VDD VDD WL0 VDD 0 bitcell
+XR0C5 VDD VDD WL0 VDD 0 bitcell
+XR0C6 VDD VDD WL0 VDD 0 bitcell
+XR0C7 VDD VDD WL0 VDD 0 bitcell
+XR0C8 VDD VDD WL0 VDD 0 bitcell
+XR0C9 VDD VDD WL0 VDD 0 bitcell
+XR0C10 VDD VDD WL0 VDD 0 bitcell
+XR0C11 VDD VDD WL0 VDD 0 bitcell
+XR0C12 VDD VDD WL0 VDD 0 bitcell
+XR0C13 VDD VDD WL0 VDD 0 bitcell
+XR0C14 VDD VDD WL0 VDD 0 bitcell
+XR0C15 VDD VDD WL0 VDD 0 bitcell
+XR1C1 VDD VDD WL1 VDD 0 bitcell
+XR1C2 VDD VDD WL1 VDD 0 bitcell
+XR1C3 VDD VDD WL1 VDD 0 bitcell
+XR1C4 VDD VDD WL1 VDD 0 bitcell
+XR1C5 VDD VDD WL1 VDD 0 bitcell
+XR1C6 VDD VDD WL1 VDD 0 bitcell
+XR1C7 VDD VDD WL1 VDD 0 bitcell
+XR1C8 VDD VDD WL1 VDD 0 bitcell
+XR1C9 VDD VDD WL1 VDD 0 bitcell
+XR1C10 VDD VDD WL1 VDD 0 bitcell
+XR1C11 VDD VDD WL1 VDD 0 bitcell
+XR1C12 VDD VDD WL1 VDD 0 bitcell
+XR1C13 VDD VDD WL1 VDD 0 bitcell
+XR1C14 VDD VDD WL1 VDD 0 bitcell
+XR1C15 VDD VDD WL1 VDD 0 bitcell
+* the macro's other loads: 16 more precharge blocks on PREB (3.42 um of pfet gate each),
+* 16 more sense amplifiers on ISOB (2 x 2.0 um pfet) and SAE (3.0 um nfet foot), each
+* as one device of the same gate area, plus the wire estimates of torsa
+XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=54.72 l=0.15 ad=0 as=0 pd=0 ps=0
+XLISO VDD ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=64.0 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=48.0 l=0.15 ad=0 as=0 pd=0 ps=0
+CWPREB PREB 0 8f
+CWISOB ISOB 0 8f
+CWSAE SAE 0 8f
+CWWLEN WLEN 0 4f
+CWRWLEN RWLEN 0 4f
+CWWL0 WL0 0 5f
+CWWL1 WL1 0 5f
+CWRWL0 RWL0 0 2f
+CWRWL1 RWL1 0 2f
+CWRWL2 RWL2 0 2f
+CWRWL4 RWL4 0 2f
+
+* stored data: column 0 row 0 holds 1 (Q high), row 1 holds 0; the other cells 0

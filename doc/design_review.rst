@@ -1,0 +1,255 @@
+TORSA design review table
+=========================
+
+Every finding of the design reviews, with its failing case, severity (high: a binding row or
+function fails; medium: margin or a requirement at risk; low: a note), the fix or the reason for
+none, and the test or run that covers it. The reviews: the architecture's (R1-R10, read only),
+the second review of the plan (S1, S2), the review of the landed design that opens issue 6
+(I1-I8), and two reviews of the new read loop, each by a fresh reviewer given only the
+specification and doc/read_loop.md as it then stood (L1: the first loop, which ended the word
+line at the freeze; L2: the loop as built). The reviewers read; they ran no simulation.
+
+Design review of the architecture (R1-R10)
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - SAE held to the next clock edge: the low sense node stays at 0 V through precharge and pulls the bitline that read 0 down by 0.1-0.6 V before the next read of the opposite datum
+     - high
+     - SAE falls with the reset while ISOB is still high; precharge turns on only after the isolation closed; ISOB falls only after RBL is restored, so the sense nodes are restored from precharged bitlines
+     - bench read (row 0 then row 1 directly after), `bl_restore_mv`; project row `bl_restored` (at most 50 mV, every corner)
+   * - R2
+     - On a write SAE stays low, the isolation conducts and the out latch takes the written datum: Q changes on writes at ff_hot
+     - high
+     - ISOB = TRIP or WE; the out latch accepts SO/SOB only while SAE is high
+     - bench march, `q_changes_on_writes`; project row `q_unchanged_on_writes` (0, every corner)
+   * - R3
+     - RBL carries cells, wire and precharge only, about half C_BL: the replica trips early and every code gives about half the planned differential
+     - high
+     - dummy sense amplifier, out latch and write driver on RBL, in the schematic and in the drawn column pair; the data column's own write driver and out latch are inside colpair, so the extraction sees both sides' periphery
+     - bench cratio, `c_ratio` on the extracted colpair; project row `replica_load_match` (0.9 to 1.1, every corner)
+   * - R4
+     - The differential formula leaves out the trip-to-sense-enable delay (~200-300 ps), which dominates: the trim moves dV by little
+     - high
+     - the read loop of doc/read_loop.md: the data word line starts a lead after the replica word line, so the fixed delay cancels and dV ~ K / n + F with F small
+     - `make trim-sweep` (trim/sweep.md); project row `trim_step` (at least 10% from the corner's code to the next slower one, every corner, bench trim_step)
+   * - R5
+     - Checkerboard row 15 equals inverse row 0: a march read that cannot change Q; the first read after power-up likewise
+     - high
+     - the inverse pass reads from row 15 down; the march opens with a read of a known word; only bits expected to change are timed, and each must change
+     - tests/test_march.py (a synthetic read with no toggle, one with a missed toggle); project row `no_missed_toggles`
+   * - R6
+     - The word line falls only through latch reset, WLEN, NOR and driver: ~1 ns at ss_cold, ~0.8 pJ of bitline swing
+     - medium
+     - TRIP2 ends WLEN and RWLEN through one gate; the word line still stays up ~235 ps after the freeze (tt), the decoder's fall
+     - bench march, `wl_pulse_ns` and `e_read_pj`; `make energy` (split by block); row `read_energy`
+   * - R7
+     - The trim's stopping rule does not protect the 100 mV row: a model macro that fails at random picks codes at random
+     - medium
+     - comes with the model and the trim-search controller (not built): a model read fails below 115 mV worst-of-twenty dV or above 1e-9 failure probability
+     - controller bench cases 'codes 0-2 fail returns 4' and 'none passes returns 7 and fail' (signoff/pending `trim-controller`)
+   * - R8
+     - One code per die over supply and temperature: a die trimmed at one end loses 7-18% of dV at the other
+     - medium
+     - the tester trims at 1.62 V and 85 C; each process's code from there is run at the other supply and temperature ends
+     - `make crossings` (tools/crossings.py), doc/crossings.md
+   * - R9
+     - Simulation time: the whole-macro march is 15-30 min a corner; CI at 60-80 min against 30
+     - medium
+     - the power-up check opens the march; the read slice is pruned to the read path; the march's supply ramp and idle cycles are shortened
+     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py)
+   * - R10
+     - Leakage per bit ~7-10 nA at ff_hot against the 2 nA stretch row
+     - low
+     - cell L is the lever (pull-up L 0.30, pass gate L 0.50); no power gating; the stretch row stays printed with its figure
+     - bench march standby tail, `i_leak_na_per_bit`, stretch row `leakage`
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - S1
+     - A model macro that fails reads below 115 mV stops at a higher code than a die, which fails only below its own offset; the die ships at a code no row ran
+     - high
+     - the replica is sized so that code 1 gives at least 115 mV on the worst of twenty seeds at every corner and crossing; trim/sweep.py judges a code whose nominal differential is below 200 mV on twenty seeds; the model macro is to fail reads on the offset too (with the model)
+     - row `bitline_differential` (twenty seeds at code 1, every corner); `make trim-sweep`; `make crossings`; the model's part: signoff/pending `review2-case1`
+   * - S2
+     - Crossing runs keep each corner's own code, not the code a die keeps after the 1.62 V / 85 C trim
+     - medium
+     - for each process the code found at 1.62 V and 85 C is used in all its crossing runs, and at the locked corner
+     - `make crossings`, doc/crossings.md
+
+Issue 6: the review of the landed design
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - I1
+     - The freeze was set by gates, not by the replica: a code moved dV by 1.4-2.7%, the trim had no authority
+     - high
+     - the new read loop (doc/read_loop.md)
+     - row `trim_step` (every corner); trim/sweep.md
+   * - I2
+     - The word line stayed up 0.51 ns (tt), 0.72 ns (ss_cold): nearly a full bitline swing on 17 columns
+     - medium
+     - the word line starts a lead later and still ends through TRIP2; it now stays up ~410 ps in all (tt) and ends ~235 ps after the freeze; the bitline read ends at ~0.8 V, not 0.15 V
+     - bench read (scratch wrdata, doc/read_loop.md); `make energy`
+   * - I3
+     - Read energy 7.67 pJ against 3.0, mostly periphery
+     - high
+     - one driven replica group a code; data registers clocked only on writes; fewer delay stages (D1 2, D2 3); sense pair 2.0/0.2
+     - `make energy`; row `read_energy` (tt); attempts in signoff/pending and doc/failures.md
+   * - I4
+     - The sense nodes lag the bitlines through the isolation: the latch resolves less than dv_sae_mv
+     - medium
+     - isolation pfets 2.0 um and a smaller sense pair shorten the lag; the figure is printed
+     - bench read prints `dv_sa_mv` beside `dv_sae_mv`; row `read_slice_mismatch` judges the reads over twenty seeds
+   * - I5
+     - D2 held the cycle long: ISOB fell 3.83 ns after CLK at ss_cold
+     - medium
+     - D2 starts from SAE (a read) or WE.TRIP2 (a write) and has three stages
+     - bench read `bl_restore_mv` at ss_cold; the march at 200 MHz at every corner
+   * - I6
+     - CI took 19-23 min with the march at 18-22 min a corner
+     - medium
+     - the march's supply ramp and idle cycles shortened; each configuration and bench timed
+     - .ci/run log (tools/bench_times.py)
+   * - I7
+     - The review table lacked severity and the specification's place
+     - low
+     - this file
+     - this file
+   * - I8
+     - `make crossings` had no recipe
+     - low
+     - tools/crossings.py and its tests
+     - `make crossings`, doc/crossings.md, tests/test_crossings.py
+
+First review of the new loop (word line ended at the freeze; not built as reviewed)
+-----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L1.1
+     - The word-line pulse (~127 ps) was the difference of two long unmatched paths; mismatch of ~11 ps sigma estimated; WLEN a runt at ss_cold
+     - high
+     - confirmed by run: twenty seeds at ss_cold gave 34-305 mV with three reads that never reached sense-enable; that loop was dropped for the one in doc/read_loop.md, where the word line is wide and the isolation freezes the differential (doc/failures.md)
+     - bench read, twenty seeds at ss_cold (`signoff sim signoff/torsa.toml read --corner ss_cold --samples 20`): now 212-314 mV
+   * - L1.2
+     - The page's fit K / n + F did not match its own table (errors to 51 mV)
+     - medium
+     - refitted by least squares on codes 0-3 at every corner, residuals under 5 mV, in doc/read_loop.md
+     - doc/read_loop.md; the model (not built) takes it up
+   * - L1.3
+     - Several code steps below 10% on the page's numbers
+     - medium
+     - the final loop's step from code 1 to 2 is 13-15% at every corner
+     - row `trim_step`
+   * - L1.4
+     - The search on an at-speed march passes code 0 at every corner and always returns code 1
+     - low
+     - none now: the search rule is the specification's; the model and the controller decide it (signoff/pending `trim-controller`)
+     - controller bench (not built)
+   * - L1.5
+     - WE appeared to act unregistered: a write launched 0.3 ns after a read's edge would kill the read
+     - none
+     - no fault: the control's CS and WE are the registers' outputs, captured on CLK; the page now says so
+     - the march toggles WE between accesses at every corner
+   * - L1.6
+     - About 1 ns of the 5 ns cycle left at ss_cold after a code-7 write
+     - medium
+     - none needed if the march passes: covered by the march
+     - bench march at ss_cold (checkerboard and inverse at 200 MHz)
+   * - L1.7
+     - Two of the page's numbers disagreed (swing against dV; fs_hot code 7)
+     - low
+     - page rewritten from the final loop's runs
+     - doc/read_loop.md
+   * - L1.8
+     - ACC set at power-up with RBL high runs one cycle regardless of CS; with WE up, a write to a random row
+     - low
+     - none: the array's contents are undefined at power-up and the macro's first access writes or reads a known word; the loop clears ACC in one cycle
+     - bench march power-up reads (`power_up_bits_correct`)
+
+Second review of the new loop (the loop as built)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L2.1
+     - dv_sae_mv is taken on the bitlines; the latch sees SO - SOB, 110-190 mV less; estimated ~95 mV on the worst seed at ss_cold
+     - high
+     - dv_sa_mv printed; reads judged over twenty seeds at every corner with the offset; lag levers (wider isolation, smaller sense nodes) recorded
+     - bench read `dv_sa_mv`; row `read_slice_mismatch`
+   * - L2.2
+     - The replica cell (input tied) does not track the data cell's read disturb at fs: K is 25% lower at fs_hot
+     - medium
+     - none in the loop; the fs crossings are run
+     - `make crossings` (fs at -40 C and 1.98 V)
+   * - L2.3
+     - Q settles ~200 ps before SAE falls; on a worst seed the out latch may miss
+     - high
+     - confirmed by run: one of twenty seeds at ss_cold read row 1 wrong, the sense amplifier (pair then 2.0/0.2 um) taking ~0.8 ns to resolve, past SAE's fall (doc/failures.md item 20); fix: pair 3.0/0.2 um, foot 3.0 um: twenty of twenty right at ss_cold
+     - row `read_slice_mismatch` (twenty seeds, every corner)
+   * - L2.4
+     - The far end of the word line (column 15) is not simulated: a later word line there loses S times the delay
+     - medium
+     - not mended: the read slice lumps the word line's other cells and wire at column 0; listed
+     - signoff/pending `wordline-far-end`
+   * - L2.5
+     - A read directly after a code-7 write at ss_cold: TRIP must fall before the next ACC; margin ~0.9 ns estimated
+     - medium
+     - none: covered by the march
+     - bench march at ss_cold
+   * - L2.6
+     - The word line overruns the freeze by ~235 ps (tt): bitline energy ~3x what dV needs
+     - low
+     - recorded as an energy lever
+     - `make energy`; row `read_energy`
+   * - L2.7
+     - Code step from 0 to 1 at fs_hot could fall under 10% on a seed
+     - low
+     - the rule is judged at the corner's code (1 to 2), nominal
+     - row `trim_step`
+   * - L2.8
+     - Offset sigma known at tt only
+     - low
+     - run at every corner: 12.8-14.1 mV
+     - row `sense_offset_sigma` (twenty seeds, every corner)

@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Read energy of the march by block, from one split-supply run of the march deck at tt.
+
+    make energy      `make march`, then this script on its run folder
+    python3 tools/energy.py [RUN] [--out build/energy] [--schedule benches/march_schedule.csv]
+
+RUN is the folder where `signoff sim signoff/torsa.toml march --corner tt` wrote run.sp and
+cells.spice (default build/signoff/torsa.sim.march/spec/march/tt); the settings signoff gives
+ngspice are read from RUN/../../../spice/.spiceinit. A scratch copy of the deck goes to --out, in
+which every block instance inside the parents (torsa, array, colpair, column) has its VDD pin on
+a supply net of its own kind (ESUP_dff, ESUP_bitcell, ...); the parents carry those nets as extra
+ports, and each net is fed from the macro's supply through its own 0 V source VE_<kind>. ngspice
+runs that copy once; the deck's own wrdata writes march.dat, and one more wrdata writes
+energy.dat: v(<supply>) and i(VE_<kind>) of each kind.
+
+For each kind, E = v * i integrated over each read of phases checker_read and inverse_read, from
+its CLK edge to the next, averaged: the windows and the trapezoids of measure.march, whose
+e_read_pj figure this splits. The total is that figure computed by measure.march from the same
+run's march.dat. The sum of the kinds must agree with it within AGREE; a pin left on the
+macro's supply (not a block's VDD pin, e.g. a select tied high) is listed, as its current is
+in the total only.
+
+A design aid: it prints, and judges no design. It fails (a line `Error: energy: ...`, exit 1) if
+an input is missing or does not parse, ngspice fails, or the sum and the total disagree.
+"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import ROOT, MeasureError, march, read_wrdata  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "torsa.sim.march" / "spec" / "march" / "tt"
+PARENTS = ("torsa", "array", "colpair", "column")
+AGREE = 0.03            # largest |sum - total| / total accepted
+LABELS = {"dff": "flip-flops", "icg": "clock gate", "control": "control", "row_decoder": "row decoder",
+          "replica_trim": "replica trim", "precharge": "precharge", "sense_amp": "sense amplifiers",
+          "write_driver": "write drivers", "out_latch": "out latches", "bitcell": "bit cells",
+          "replica_cell": "replica cells"}
+
+
+def logical_lines(text):
+    """The deck's lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance(line):
+    """(nodes, subckt, params) of an X line."""
+    fields = line.split()
+    names = [i for i, field in enumerate(fields) if "=" not in field]
+    last = names[-1]
+    return fields[1:last], fields[last], fields[last + 1:]
+
+
+def subckts(lines):
+    """{name: port list} of every .subckt in the lines (the first definition of a name)."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            found.setdefault(fields[1].lower(), [port.upper() for port in fields[2:] if "=" not in port])
+    return found
+
+
+def split_supplies(deck, cells):
+    """The split-supply copies of (deck, cells), the kinds, the supply node and the pins left on it."""
+    files = [logical_lines(deck), logical_lines(cells)]
+    ports = subckts(files[0] + files[1])
+    if "torsa" not in ports or "VDD" not in ports["torsa"]:
+        raise MeasureError("no subckt torsa with a VDD port in run.sp or cells.spice")
+    kinds, parent, tops = set(), None, []
+    for lines in files:
+        for line in lines:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                parent = fields[1].lower() if fields[1].lower() in PARENTS else None
+            elif fields and fields[0].lower().startswith(".ends"):
+                parent = None
+            elif parent and fields and fields[0][0] in "xX":
+                _, sub, _ = instance(line)
+                if sub.lower() in ports and sub.lower() not in PARENTS and "VDD" in ports[sub.lower()]:
+                    kinds.add(sub.lower())
+    kinds = sorted(kinds)
+    nets = [f"ESUP_{kind}" for kind in kinds]
+    left, out = [], []
+    for lines in files:
+        text, parent = [], None
+        for line in lines:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt" and fields[1].lower() in PARENTS:
+                parent = fields[1].lower()
+                line += " " + " ".join(nets)
+            elif fields and fields[0].lower().startswith(".ends"):
+                parent = None
+            elif fields and fields[0][0] in "xX" and instance(line)[1].lower() in PARENTS:
+                nodes, sub, params = instance(line)
+                if sub.lower() == "torsa" and not parent:
+                    tops.append(nodes[ports["torsa"].index("VDD")])
+                line = " ".join([fields[0], *nodes, *nets, sub, *params])
+            elif parent and fields and fields[0][0] in "xX" and instance(line)[1].lower() in kinds:
+                nodes, sub, params = instance(line)
+                pin = ports[sub.lower()].index("VDD")
+                if nodes[pin].upper() == "VDD":
+                    nodes[pin] = f"ESUP_{sub.lower()}"
+                line = " ".join([fields[0], *nodes, sub, *params])
+            inner = parent and fields and fields[0][0] not in "*." and "VDD" in line.upper().split()
+            if inner and not (fields[0][0] in "xX" and instance(line)[1].lower() in PARENTS):
+                left.append(f"{parent}.{fields[0]}")
+            text.append(line)
+        out.append(text)
+    if len(tops) != 1:
+        raise MeasureError(f"the deck holds {len(tops)} instances of torsa at its top level, not one")
+    supply = tops[0]
+    sources = [f"VE_{kind} {supply} ESUP_{kind} 0" for kind in kinds]
+    currents = " ".join(f"i(VE_{kind})" for kind in kinds)
+    deck_lines, saved, written = [], False, False
+    for line in out[0]:
+        low = line.strip().lower()
+        if low.startswith(".options klu"):
+            continue    # KLU had not finished the split copy after 59 CPU-minutes at tt; Sparse takes 17
+        if low.startswith(".control"):
+            deck_lines += sources
+        if low.startswith("save "):
+            line, saved = f"{line} {currents}", True
+        deck_lines.append(line)
+        if low.startswith("wrdata march.dat"):
+            deck_lines.append(f"wrdata energy.dat v({supply}) {currents}")
+            written = True
+    if not (saved and written):
+        raise MeasureError("run.sp has no `save` line or no `wrdata march.dat` line in its .control")
+    return "\n".join(deck_lines) + "\n", "\n".join(out[1]) + "\n", kinds, supply, left
+
+
+def split_energies(folder, kinds, supply, schedule):
+    """({kind: pJ per read}, total pJ per read as measure.march computes e_read_pj)."""
+    cycles, period = march.read_schedule(schedule)
+    figures, notes = march.measure(read_wrdata(folder / march.DATA, march.COLUMNS), cycles, period)
+    columns = [f"v({supply.lower()})"] + [f"i(ve_{kind})" for kind in kinds]
+    data = read_wrdata(folder / "energy.dat", ["time"] + columns)
+    energy = {}
+    for kind in kinds:
+        power = data[columns[0]] * data[f"i(ve_{kind})"]
+        reads = [march.integral(data["time"], power, start, stop) for start, stop in notes["read_windows"]]
+        energy[kind] = float(np.mean(reads)) * 1e12
+    return energy, figures["e_read_pj"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Read energy of the march by block (split supplies).")
+    parser.add_argument("run", nargs="?", default=str(RUN), help="folder holding run.sp and cells.spice")
+    parser.add_argument("--out", default=str(ROOT / "build" / "energy"), help="scratch folder")
+    parser.add_argument("--schedule", default=str(march.SCHEDULE), help="the march's schedule")
+    args = parser.parse_args(argv)
+    run, out = Path(args.run), Path(args.out)
+    try:
+        texts = {}
+        for name in ("run.sp", "cells.spice", "../../../spice/.spiceinit"):
+            try:
+                texts[name] = (run / name).read_text()
+            except (OSError, UnicodeDecodeError) as error:
+                raise MeasureError(f"{run / name} cannot be read ({error.__class__.__name__}): "
+                                   "run `signoff sim signoff/torsa.toml march --corner tt` first") from None
+        deck, cells, kinds, supply, left = split_supplies(texts["run.sp"], texts["cells.spice"])
+        if out.exists():
+            shutil.rmtree(out)
+        (out / "spice").mkdir(parents=True)
+        (out / "run.sp").write_text(deck)
+        (out / "cells.spice").write_text(cells)
+        (out / "spice" / ".spiceinit").write_text(texts["../../../spice/.spiceinit"])
+        env = dict(os.environ, SPICE_USERINIT_DIR=str((out / "spice").resolve()))
+        print(f"energy: ngspice on {out / 'run.sp'} ({len(kinds)} supplies), log in {out / 'run.log'}", flush=True)
+        with open(out / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env, stdout=log, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise MeasureError(f"ngspice exited with {done.returncode} (see {out / 'run.log'})")
+        energy, total = split_energies(out, kinds, supply, args.schedule)
+    except (MeasureError, OSError) as error:
+        print(f"Error: energy: {error}", file=sys.stderr)
+        return 1
+    return report(energy, total, supply, left)
+
+
+def report(energy, total, supply, left):
+    """Print the split; 1 if the blocks' sum and the total disagree by more than AGREE."""
+    share = sum(energy.values())
+    print(f"{'block':<18}{'pJ/read':>9}{'share':>8}")
+    for kind in sorted(energy, key=energy.get, reverse=True):
+        print(f"{LABELS.get(kind, kind):<18}{energy[kind]:>9.3f}{energy[kind] / share:>8.1%}")
+    print(f"{'sum of blocks':<18}{share:>9.3f}")
+    print(f"{'total (e_read_pj)':<18}{total:>9.3f}   measure.march on the same run's i({supply}); "
+          f"sum - total = {share - total:+.3f} pJ ({(share - total) / total:+.2%})")
+    if left:
+        print(f"on the macro's supply outside any block's VDD pin (in the total only): {', '.join(sorted(set(left)))}")
+    if not abs(share - total) <= AGREE * abs(total):
+        print(f"Error: energy: the blocks' sum and the total differ by more than {AGREE:.0%}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

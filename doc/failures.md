@@ -62,3 +62,48 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
 14. The control's first WLEN NOR2 (pfets 3.0 in series) rose in 369 ps into the decoder's
     28 fF WLENB input at ss_cold. Fix: pfets 8.0 in series, nfets 2.0, and the replica's
     RWLEN loaded the same.
+
+## Issue 6: the read loop, the drawn column pair
+
+15. **Unselected replica cells fought the selected ones.** With the first static selects (all 16
+    replica cells on one replica word line, SEL low holding an unselected cell's Q high), every
+    unselected cell's pass gate joined RBL to a high node. At code 7 (one cell, also every write)
+    RBL stalled at 1.51 V at ff_hot and never tripped (scratch read slice, code 7, ff_hot).
+    Fix: every replica cell is tied to discharge and the code gates word lines instead: four group
+    lines (1, 1, 2 and 4 cells) driven from the replica's row copy; cells 8-15 have their word
+    line at VSS.
+16. **A word-line pulse that was the freeze.** The first new loop ended the word line at the
+    freeze (the data word line a lead of six gates after the replica's, killed by the trip):
+    nominally right at every corner (159-304 mV at codes 0-1), but the ~127 ps pulse was the
+    difference of two ~0.5 ns paths and a runt through the decoder. Twenty seeds at ss_cold gave
+    34-305 mV and three reads that never reached sense-enable (`signoff sim signoff/torsa.toml
+    read --corner ss_cold --samples 20`); the loop's first review predicted it (design review
+    L1.1). Cause: at ~3.6 mV/ps (tt) a 200 mV differential needs a ~60 ps window; no word line
+    that short survives the decoder and its mismatch. Fix: the isolation freezes the
+    differential two gates after the trip, and the word line starts one gate and a NAND2 after the
+    replica's, so it is wide (~410 ps at tt) and only its start is timed.
+17. **The post-access word line.** With a plain delayed ACCB as the lead, WLEN opened again after
+    the reset once TRIP2 fell (NOR of two lows). Fix: the lead's last gate is NAND2(ACC, delayed
+    ACC), so ACCBD rises at once with the reset.
+18. **Lead chain of long-channel inverters tracked badly.** Inverters at L 0.19-0.3 as the lead
+    gave 162-316 mV at code 1 over the corners and no word line at all at ss_cold, code 0-1. Fix:
+    minimum-L gates loaded by a gate: 166-296 mV, then the shorter lead of item 16.
+19. **Group word lines of unequal weight.** Group drivers scaled to their cells (1, 1, 2, 4) made
+    the one-cell lines, whose drawn wire outweighs their two pass gates, count for less than a
+    cell, and code 1 read less than code 0 at tt; with equal drivers the four-cell line was the
+    slow one (ss_cold, code 3 to 4: -3.8%, `make trim-sweep`). Fix: equal drivers for RWL0-2 and
+    1.5x for RWL4; code 3 to 4 is now +9.3% at ss_cold, the one step under 10% (trim/sweep.md).
+20. **A slow sense amplifier lost a read.** With the sense pair cut to 2.0/0.2 um (offset sigma
+    13.5 mV at tt) and the smaller differential behind the isolation, one of twenty seeds at
+    ss_cold read row 1 wrong: both sense nodes fell to ~0.6-0.85 V and the latch took ~0.8 ns to
+    resolve, past SAE's fall (read bench, ss_cold, twenty seeds, sample 4). Fix: pair 3.0/0.2 and
+    foot 3.0 um; twenty of twenty seeds right at ss_cold, offset sigma 9.5 mV at ss_cold.
+21. **The bench's first read met unrestored sense nodes.** The sense nodes started at the DC
+    operating point with the isolation closed (WE's register came up high), and the first read's
+    bitline lost 50 mV to them, so one code read less than the next (tt, code 2). Fix: the read
+    bench starts the sense nodes at vdd (.ic), as after any earlier cycle.
+22. **The extraction broke the replica's load match.** With column 0's write driver and out latch
+    outside the drawn pair, the dummies on RBL brought their wiring into the extraction and BL did
+    not: C_RBL / C_BL 1.45 (bench cratio, tt, extracted colpair). Fix: column 0's write driver
+    and out latch are inside colpair, so both bitlines carry the same drawn periphery: 1.02
+    (C_BL 45.2 fF, C_RBL 46.1 fF; bench cratio, tt, extracted colpair).
