@@ -26,6 +26,7 @@ VA3 A3_n 0 {vdd}
 VT0 T0_n 0 {vdd*(1-t0)}
 VT1 T1_n 0 {vdd*(1-t1)}
 VT2 T2_n 0 {vdd*(1-t2)}
+* stored data: column 0 row 0 holds 1 (Q high), row 1 holds 0; the sense nodes start restored
 .ic v(xcp.xc0_q)={vdd} v(xcp.xc0_qb)=0 v(xcp.xc1_q)=0 v(xcp.xc1_qb)={vdd}
 .ic v(xctl.acc)=0 v(xctl.accb)={vdd} v(so0)={vdd} v(sob0)={vdd}
 

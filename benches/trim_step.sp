@@ -28,6 +28,7 @@ VT1 T1_n 0 PWL(0 {vdd*(1-t1)} 12.45n {vdd*(1-t1)} 12.55n {vdd*(1-n1)})
 VT2 T2_n 0 PWL(0 {vdd*(1-t2)} 12.45n {vdd*(1-t2)} 12.55n {vdd*(1-n2)})
 Vc1 CODE1 0 {trim_code}
 Vc2 CODE2 0 {c2}
+* stored data: column 0 row 0 holds 1 (Q high), row 1 holds 0; the sense nodes start restored
 .ic v(xcp.xc0_q)={vdd} v(xcp.xc0_qb)=0 v(xcp.xc1_q)=0 v(xcp.xc1_qb)={vdd}
 .ic v(xctl.acc)=0 v(xctl.accb)={vdd} v(so0)={vdd} v(sob0)={vdd}
 

@@ -49,7 +49,7 @@ Design review of the architecture (R1-R10)
    * - R6
      - The word line falls only through latch reset, WLEN, NOR and driver: ~1 ns at ss_cold, ~0.8 pJ of bitline swing
      - medium
-     - TRIP2 ends WLEN and RWLEN through one gate; the word line still stays up ~235 ps after the freeze (tt), the decoder's fall
+     - a second trip inverter (KTRIP) ends WLEN, TRIP2 ends RWLEN, each through one gate; the word line still stays up ~125 ps after the freeze (tt), the decoder's fall
      - bench march, `wl_pulse_ns` and `e_read_pj`; `make energy` (split by block); row `read_energy`
    * - R7
      - The trim's stopping rule does not protect the 100 mV row: a model macro that fails at random picks codes at random
@@ -65,7 +65,7 @@ Design review of the architecture (R1-R10)
      - Simulation time: the whole-macro march is 15-30 min a corner; CI at 60-80 min against 30
      - medium
      - the power-up check opens the march; the read slice is pruned to the read path; the march's supply ramp and idle cycles are shortened
-     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py)
+     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py). .ci/run on a clean clone of fbfb82f: 12.3 min on 8 cores; CPU in the benches ~89 min (march 3209 s for five corners, read 1806 s for 105 runs, trim_step 131 s, offset 120 s, colpair's read 72 s)
    * - R10
      - Leakage per bit ~7-10 nA at ff_hot against the 2 nA stretch row
      - low
@@ -115,17 +115,17 @@ Issue 6: the review of the landed design
    * - I2
      - The word line stayed up 0.51 ns (tt), 0.72 ns (ss_cold): nearly a full bitline swing on 17 columns
      - medium
-     - the word line starts a lead later and still ends through TRIP2; it now stays up ~410 ps in all (tt) and ends ~235 ps after the freeze; the bitline read ends at ~0.8 V, not 0.15 V
+     - the word line starts a lead later and ends through KTRIP ~125 ps after the freeze (tt); the deeper bitline of a read ends at 1.16 V, not 0.15 V
      - bench read (scratch wrdata, doc/read_loop.md); `make energy`
    * - I3
      - Read energy 7.67 pJ against 3.0, mostly periphery
      - high
-     - one driven replica group a code; data registers clocked only on writes; fewer delay stages (D1 2, D2 3); sense pair 2.0/0.2
+     - one replica row copy with four light group lines in place of three fully loaded lines; data registers clocked only on writes (icg); fewer delay stages (D1 2, D2 3); a smaller out-latch enable. Attempt 2: 6.92 pJ
      - `make energy`; row `read_energy` (tt); attempts in signoff/pending and doc/failures.md
    * - I4
      - The sense nodes lag the bitlines through the isolation: the latch resolves less than dv_sae_mv
      - medium
-     - isolation pfets 2.0 um and a smaller sense pair shorten the lag; the figure is printed
+     - isolation pfets 2.0 um (from 1.0) shorten the lag; the figure is printed
      - bench read prints `dv_sa_mv` beside `dv_sae_mv`; row `read_slice_mismatch` judges the reads over twenty seeds
    * - I5
      - D2 held the cycle long: ISOB fell 3.83 ns after CLK at ss_cold
@@ -135,7 +135,7 @@ Issue 6: the review of the landed design
    * - I6
      - CI took 19-23 min with the march at 18-22 min a corner
      - medium
-     - the march's supply ramp and idle cycles shortened; each configuration and bench timed
+     - the march's supply ramp (1 us to 50 ns) and first clock moved up, KLU in the march and the read slice; each configuration and bench timed
      - .ci/run log (tools/bench_times.py)
    * - I7
      - The review table lacked severity and the specification's place
@@ -239,9 +239,9 @@ Second review of the new loop (the loop as built)
      - none: covered by the march
      - bench march at ss_cold
    * - L2.6
-     - The word line overruns the freeze by ~235 ps (tt): bitline energy ~3x what dV needs
+     - The word line overruns the freeze by ~235 ps (tt): bitline energy ~3x what dV needs (~125 ps with KTRIP, attempt 3)
      - low
-     - recorded as an energy lever
+     - attempt 3 of the energy row: KTRIP ends WLEN one stage after the trip; the word line now falls ~125 ps after the freeze
      - `make energy`; row `read_energy`
    * - L2.7
      - Code step from 0 to 1 at fs_hot could fall under 10% on a seed

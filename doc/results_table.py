@@ -5,10 +5,14 @@
 
 One line a row of the configuration (locked and project rows), in its order: the limit, the
 figure at each locked corner (for a mismatch row the worst of its samples at that corner, or
-the sigma where the row judges one), met or not, and the netlist it came from. A row the run
+the sigma where the row judges one), met or not, and the netlist it came from: "extracted
+colpair" where the row's bench holds the column pair (the configuration gives colpair a layout,
+so signoff simulates its extraction there, the rest as schematic; signoff's own label,
+"schematic", names the blocks that are not drawn), else the label signoff gives. A row the run
 did not measure prints "not measured". The output is pasted into README.md, which names the run.
 """
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -26,7 +30,24 @@ def rows_of(config: Path) -> list:
     return rows + data.get("spec", [])
 
 
+def drawn_benches(config: Path) -> set:
+    """Benches whose deck, or a bench file it includes, holds the drawn column pair."""
+    data = tomllib.loads(config.read_text())
+    if not any(c.get("name") == "colpair" and c.get("layout") for c in data.get("cell", [])):
+        return set()
+    root = config.parent.parent
+    found = set()
+    for bench in data.get("bench", []):
+        text = (root / bench["deck"]).read_text()
+        for inc in re.findall(r"^\.include\s+\$ROOT/(benches/\S+)", text, re.M):
+            text += (root / inc).read_text()
+        if re.search(r"\bcolpair\b|spice/(torsa|array)\.spice", text):
+            found.add(bench["name"])
+    return found
+
+
 def main(values_csv: str, config: str) -> int:
+    drawn = drawn_benches(Path(config))
     values = {}
     with open(values_csv, newline="") as f:
         for rec in csv.DictReader(f):
@@ -55,6 +76,8 @@ def main(values_csv: str, config: str) -> int:
             ok &= (lo is None or worst >= lo) and (hi is None or worst <= hi)
         state = "not measured" if not got else ("met" if ok else ("missed (stretch)" if row.get("stretch") else "missed"))
         if got:
+            if row.get("figure", "").split(".")[0] in drawn:
+                nets = {"extracted colpair" if n == "schematic" else n for n in nets}
             state += " (" + ", ".join(sorted(nets)) + ")"
         print(f"| {row['name']} | {limit} {unit} | " + " | ".join(cells) + f" | {state} |")
     return 0

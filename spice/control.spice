@@ -59,11 +59,14 @@ XLDP2 ACCBD LD1   VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 p
 XLDP3 ACCBD ACC   VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XLDN2 ACCBD LD1   LD2 VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=0.58 pd=8.6 ps=0.3
 XLDN3 LD2   ACC   VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=0.58 as=1.16 pd=0.3 ps=8.6
-* ---- WLEN = NOR2(ACCBD, TRIP2): drives the decoder's WLENB inverter (~28 fF) and ~30 um of wire
+* ---- KTRIP: a second trip inverter ends WLEN one stage after RBL's fall, ~70 ps before TRIP2
+XKP  KTRIP RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XKN  KTRIP RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* ---- WLEN = NOR2(ACCBD, KTRIP): drives the decoder's WLENB inverter (~28 fF) and ~30 um of wire
 XWP1 WL1  ACCBD VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=1.16 pd=16.6 ps=0.3
-XWP2 WLEN TRIP2 WL1 VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=1.16 as=2.32 pd=0.3 ps=16.6
+XWP2 WLEN KTRIP WL1 VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=1.16 as=2.32 pd=0.3 ps=16.6
 XWN1 WLEN ACCBD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XWN2 WLEN TRIP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XWN2 WLEN KTRIP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * ---- RWLEN = NOR2(ACCB, TRIP2), loaded by replica_trim as WLEN is by the decoder
 XVP1 RV1   ACCB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=1.16 pd=16.6 ps=0.3
 XVP2 RWLEN TRIP2 RV1 VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=1.16 as=2.32 pd=0.3 ps=16.6

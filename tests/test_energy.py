@@ -127,3 +127,16 @@ def test_report_fails_when_sum_and_total_disagree(capsys):
 def test_missing_run_fails(tmp_path, capsys):
     assert energy.main([str(tmp_path / "nothing"), "--out", str(tmp_path / "out")]) == 1
     assert capsys.readouterr().err.startswith("Error: energy:")
+
+
+def test_flat_drawn_parent_is_a_block_of_its_own():
+    """A parent extracted flat (kit devices only, as the drawn colpair) gets its own supply."""
+    cells = (".subckt colpair BL BLB WL VDD VSS\n"
+             "X0 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5\n"
+             "X1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3\n"
+             ".ends colpair\n")
+    deck = DECK.replace("XR RBL RBLB WL VDD VDD VSS replica_cell", "XCP BL BLB WL VDD VSS colpair")
+    deck_out, cells_out, kinds, _, _ = energy.split_supplies(deck, cells)
+    assert "colpair" in kinds
+    assert "XCP BL BLB WL ESUP_colpair VSS colpair" in deck_out.splitlines()
+    assert "X1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3" in cells_out.splitlines()

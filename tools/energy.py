@@ -39,7 +39,7 @@ from measure import ROOT, MeasureError, march, read_wrdata  # noqa: E402
 RUN = ROOT / "build" / "signoff" / "torsa.sim.march" / "spec" / "march" / "tt"
 PARENTS = ("torsa", "array", "colpair", "column")
 AGREE = 0.03            # largest |sum - total| / total accepted
-LABELS = {"dff": "flip-flops", "icg": "clock gate", "control": "control", "row_decoder": "row decoder",
+LABELS = {"colpair": "column pair (drawn)", "dff": "flip-flops", "icg": "clock gate", "control": "control", "row_decoder": "row decoder",
           "replica_trim": "replica trim", "precharge": "precharge", "sense_amp": "sense amplifiers",
           "write_driver": "write drivers", "out_latch": "out latches", "bitcell": "bit cells",
           "replica_cell": "replica cells"}
@@ -74,23 +74,40 @@ def subckts(lines):
     return found
 
 
+def drawn_parents(lines, ports):
+    """PARENTS less those whose body holds no block (a flat extraction, as of the drawn colpair):
+    such a parent is a block of its own."""
+    holds, parent = {}, None
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            parent = fields[1].lower()
+            holds.setdefault(parent, False)
+        elif fields and fields[0].lower().startswith(".ends"):
+            parent = None
+        elif parent and fields and fields[0][0] in "xX" and instance(line)[1].lower() in ports:
+            holds[parent] = True
+    return tuple(p for p in PARENTS if holds.get(p, True))
+
+
 def split_supplies(deck, cells):
     """The split-supply copies of (deck, cells), the kinds, the supply node and the pins left on it."""
     files = [logical_lines(deck), logical_lines(cells)]
     ports = subckts(files[0] + files[1])
     if "torsa" not in ports or "VDD" not in ports["torsa"]:
         raise MeasureError("no subckt torsa with a VDD port in run.sp or cells.spice")
+    parents = drawn_parents(files[0] + files[1], ports)
     kinds, parent, tops = set(), None, []
     for lines in files:
         for line in lines:
             fields = line.split()
             if fields and fields[0].lower() == ".subckt":
-                parent = fields[1].lower() if fields[1].lower() in PARENTS else None
+                parent = fields[1].lower() if fields[1].lower() in parents else None
             elif fields and fields[0].lower().startswith(".ends"):
                 parent = None
             elif parent and fields and fields[0][0] in "xX":
                 _, sub, _ = instance(line)
-                if sub.lower() in ports and sub.lower() not in PARENTS and "VDD" in ports[sub.lower()]:
+                if sub.lower() in ports and sub.lower() not in parents and "VDD" in ports[sub.lower()]:
                     kinds.add(sub.lower())
     kinds = sorted(kinds)
     nets = [f"ESUP_{kind}" for kind in kinds]
@@ -99,12 +116,12 @@ def split_supplies(deck, cells):
         text, parent = [], None
         for line in lines:
             fields = line.split()
-            if fields and fields[0].lower() == ".subckt" and fields[1].lower() in PARENTS:
+            if fields and fields[0].lower() == ".subckt" and fields[1].lower() in parents:
                 parent = fields[1].lower()
                 line += " " + " ".join(nets)
             elif fields and fields[0].lower().startswith(".ends"):
                 parent = None
-            elif fields and fields[0][0] in "xX" and instance(line)[1].lower() in PARENTS:
+            elif fields and fields[0][0] in "xX" and instance(line)[1].lower() in parents:
                 nodes, sub, params = instance(line)
                 if sub.lower() == "torsa" and not parent:
                     tops.append(nodes[ports["torsa"].index("VDD")])
@@ -116,7 +133,7 @@ def split_supplies(deck, cells):
                     nodes[pin] = f"ESUP_{sub.lower()}"
                 line = " ".join([fields[0], *nodes, sub, *params])
             inner = parent and fields and fields[0][0] not in "*." and "VDD" in line.upper().split()
-            if inner and not (fields[0][0] in "xX" and instance(line)[1].lower() in PARENTS):
+            if inner and not (fields[0][0] in "xX" and instance(line)[1].lower() in parents):
                 left.append(f"{parent}.{fields[0]}")
             text.append(line)
         out.append(text)

@@ -3,40 +3,45 @@
 TORSA is a 16-word x 16-bit single-port synchronous SRAM hard macro on SKY130 for the
 load/store unit of a small processor core. It is hand-written transistor SPICE on the kit's
 nfet_01v8 and pfet_01v8, one supply (1.62-1.98 V), -40 to 85 C. Its read path is self-timed
-by a replica bitline with a 3-bit production trim: a column of replica cells, n = 8 - code of
-them firing, discharges a replica bitline whose trip closes the sense amplifiers' isolation,
-fires sense-enable and ends the word line. The specification's main figure is read access:
-at most 4.0 ns from the clock edge to latched data at the worst corner after trim.
+by a replica bitline with a 3-bit production trim: the replica word lines rise first and the
+data word line a fixed lead later; n = 8 - code replica cells discharge the replica bitline,
+whose trip closes the sense amplifiers' isolation (the freeze), fires sense-enable and ends the
+word lines. So the differential is the replica's discharge, and the code sets it
+(doc/read_loop.md). The specification's main figure is read access: at most 4.0 ns from the
+clock edge to latched data at the worst corner after trim.
 
 Users: an SoC integrator (ports, timing, views, datasheet) and a test engineer (the trim
 procedure). The ports, the loop and the budgets are in the architecture; the macro's subcircuit
-is `torsa` in spice/torsa.spice.
+is `torsa` in spice/torsa.spice. The critical column pair (colpair: data column 0, the replica
+column, their precharge, sense amplifier, write driver, out latch and the replica's dummy
+periphery) is drawn by layout/colpair.py (doc/colpair.png).
 
 ## Block diagram
 
 ```
           CLK  CS  WE  A3..A0        D15..D0                 TRIM2..0
            |    |   |     |             |                        |
-           |  +-v---v-----v-------------v--+                     |
-           +->|  22 dff (inputs on CLK ^)  |                     |
-           |  +--+---+-----+-----------+---+                     |
-           |  CSQ|WEQ|  AQ |        DQ |                          |
-           v     v   v     v           |                          v
+           |  +-v---v-----v--+   +------v------+                 |
+           +->| 6 dff on CLK |   | icg -> 16   |                 |
+           |  | (A, CS, WE)  |   | dff on DCLK |                 |
+           |  +--+---+-----+-+   +------+------+                 |
+           |  CSQ|WEQ|  AQ |        DQ |                          v
      +-----------------+  +-----------------+          +------------------+
      | control         |  | row_decoder     |  WLEN    | replica_trim     |
-     | edge pulse ->   |->| NAND2 predecode |<---------| 4 replica word   |
-     | access latch    |  | NOR3 + drivers  |          | lines, n = 8-code|
-     | trip -> ISOB,   |  +--------+--------+   RWLEN  +--------+---------+
-     | SAE, end WLEN   |-----------|------------------------->  | RWL0,1,2,4
-     +---+--+--+--+--+-+           | WL0..WL15                  |
-   PREB  |  |  |  |  ^ RBL         v                            v
-   ISOB  |  |  |  |  |   +---------------------------------------------+
-   SAE   |  |  |  |  +---| array: colpair (data column 0 + replica      |
-   WEN   v  v  v  v      |   column, dummy periphery on RBL) and        |
-   ----------------------|   columns 1-15: 16 bitcells, precharge,      |
-                         |   sense_amp, write_driver, out_latch each    |
-                         +----------------------+-----------------------+
-                                                | Q15..Q0
+     | edge pulse ->   |->| NAND2 predecode |<---------| row-path copy,   |
+     | access latch,   |  | NOR3 + drivers  |          | group lines of   |
+     | lead -> WLEN,   |  +--------+--------+   RWLEN  | 1,1,2,4 cells    |
+     | trip -> ISOB,   |-----------|------------------>+--------+---------+
+     | SAE, end WLEN   |           | WL0..WL15                  | RWL0,1,2,4
+     +---+--+--+--+--+-+           v                            v
+   PREB  |  |  |  |  ^ RBL   +---------------------------------------------+
+   ISOB  |  |  |  |  +-------| array: colpair (drawn; data column 0 with    |
+   SAE   |  |  |  |          |   its periphery + replica column, dummy      |
+   WEN   v  v  v  v          |   periphery on RBL) and columns 1-15: 16     |
+   --------------------------|   bit cells, precharge, sense_amp,           |
+                             |   write_driver, out_latch each               |
+                             +----------------------+-----------------------+
+                                                    | Q15..Q0
 ```
 
 ## Results
@@ -96,29 +101,40 @@ sf_hot and fs_hot; no Q bit moved on a write or deselected cycle at any corner.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`); the project writes no runner, parser or judge of its own for what it checks.
-Only a last line of **SIGNOFF PASS** is signed off. Today's last line is SIGNOFF OPEN: every
-failing item is on the pending list, and that is not a sign-off (SIGNOFF FAIL, which CI stops on,
-would mean a failing item that is not listed).
+Only a last line of **SIGNOFF PASS** is signed off. Today's last line is SIGNOFF OPEN for both
+configurations: every failing item is on the pending list, and that is not a sign-off (SIGNOFF
+FAIL, which CI stops on, would mean a failing item that is not listed).
+
+Two configurations: signoff/torsa.toml (kind models: every locked row and the project's rows,
+colpair simulated from its C-only extraction through its layout key) and signoff/colpair.toml
+(kind analog: Magic and KLayout DRC, netgen LVS and extraction of the drawn column pair, its
+locked row, and the planted layout fault). The locked row of colpair.toml stays open with a
+'tool:' reason in signoff/pending: the analog kind judges it only when every block of its bench
+is drawn, while the specification simulates the drawn pair with the rest as schematic; the
+locked bitline_differential row of torsa.toml, on the same extraction, stands in.
 
 ## Two commands on a fresh machine
 
-    make          # the whole-macro march at typical, printing its figures (~20 min)
-    make test     # Python tests, then `signoff run` on every configuration in signoff/, then signoff/pending
+    make          # the whole-macro march at typical, printing its figures (~9 min)
+    make test     # Python tests, the column pair's GDS, `signoff run` on every configuration in signoff/, then signoff/pending
 
 `.ci/run` installs what these use (make and python3-venv from Debian where missing; numpy,
-scipy, matplotlib and pytest from PyPI into build/venv) and calls `make test`. ngspice 45 and
-`signoff` come with this kind of machine; CI fails if either is missing. Longer runs, not in CI:
-`make trim-sweep` (the differential against every trim code at every corner, trim/sweep.md).
+scipy, matplotlib, pytest and klayout from PyPI into build/venv) and calls `make test`. ngspice
+45, Magic, netgen and `signoff` come with this kind of machine; CI fails if one is missing.
+Longer runs, recorded, not in CI: `make trim-sweep` (the differential against every trim code
+at every corner, trim/sweep.md), `make crossings` (each block's shortest bench at the
+crossings of the ranges, doc/crossings.md), `make energy` (read energy per block at tt).
 
 ## What is where
 
 | path | what |
 |---|---|
-| spice/ | one block a file, hand-written: bitcell, replica_cell, precharge, sense_amp, write_driver, out_latch, dff, control, replica_trim; generated with their generators beside them: row_decoder (gen_row_decoder.py), colpair, column, array, torsa (gen_parents.py) |
-| benches/ | plain ngspice decks: march (whole macro), read (read slice), offset, snm, cratio; gen_march.py writes the march's stimulus and schedule |
+| spice/ | one block a file, hand-written: bitcell, replica_cell, precharge, sense_amp, write_driver, out_latch, dff, icg, control, replica_trim; generated with their generators beside them: row_decoder (gen_row_decoder.py), colpair, column, array, torsa (gen_parents.py) |
+| layout/ | colpair.py draws the column pair with klayout.db (`make gds`, build/gds/colpair.gds, never committed); plot_colpair.py makes doc/colpair.png |
+| benches/ | plain ngspice decks: march (whole macro), read and trim_step (the read slice, read_slice.inc), offset, snm, cratio; gen_march.py writes the march's stimulus and schedule |
 | measure/ | the Python measurements the benches run after ngspice (march figures, SNM); product code with tests |
-| trim/ | codes.sp, the trim code of each corner (generated by sweep.py), and sweep.md, its table |
-| signoff/ | torsa.toml (cells, benches, project rows, faults), torsa.limits.toml (the locked limits, an equal copy), pending |
-| tests/ | pytest tests of measure/ and gen_march; tests/cases/ holds inputs the project wrote; tests/faults/ the planted-fault patches |
-| doc/ | review.md (design-review findings and their tests), failures.md (design failures, cause and fix), results_table.py |
-| tools/ | bench_times.py: each bench's run times from a signoff run's folders (R9), printed by `make test` |
+| trim/ | codes.sp, the trim code of each corner, and sweep.md, its table (both generated by sweep.py) |
+| signoff/ | torsa.toml and colpair.toml (cells, benches, project rows, faults), their locked limits (equal copies), pending |
+| tests/ | pytest tests of measure/, gen_march and the tools; tests/cases/ holds inputs the project wrote; tests/faults/ the planted-fault patches |
+| doc/ | read_loop.md (the loop, its events and the differential's equation), design_review.rst (every review finding with its test or run), failures.md (design failures, cause and fix), crossings.md (generated by tools/crossings.py), colpair.png, results_table.py |
+| tools/ | bench_times.py (each bench's run times, printed by `make test`), crossings.py (`make crossings`), energy.py (`make energy`) |

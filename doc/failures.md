@@ -107,3 +107,22 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     not: C_RBL / C_BL 1.45 (bench cratio, tt, extracted colpair). Fix: column 0's write driver
     and out latch are inside colpair, so both bitlines carry the same drawn periphery: 1.02
     (C_BL 45.2 fF, C_RBL 46.1 fF; bench cratio, tt, extracted colpair).
+23. **Read energy still above 3.0 pJ (attempts 2 and 3).** Attempt 2, the loop of doc/read_loop.md
+    (one replica row copy and four light group lines in place of three fully loaded replica word
+    lines, the word line ending ~230 ps after the freeze instead of ~500), the 16 data registers
+    clocked only on writes (icg) and a smaller out-latch enable: 6.92 pJ at tt (`signoff sim
+    signoff/torsa.toml march --corner tt --samples 0`, the run .ci/run repeated on commit
+    fbfb82f). Split by block supply (`python3 tools/energy.py` on that run): control 2.24,
+    precharge 1.49, out latches 0.95, row decoder 0.70, replica trim 0.44, flip-flops 0.35, sense
+    amplifiers 0.19, clock gate 0.02 pJ, and ~0.53 pJ in the drawn column pair, whose flat
+    extraction the first cut of the tool left on the macro's supply (mended: the drawn pair is a
+    block of its own). Attempt 3, a second trip inverter (KTRIP) that ends WLEN one stage after
+    RBL's fall, so the word line falls ~125 ps after the freeze (tt) and the deeper bitline stops
+    at 1.16 V instead of 0.85 V: 6.72 pJ at tt (same command on the changed control). Cause:
+    the control drives ~300 fF of global lines every read (PREB to 17 precharges of 3.4 um, ISOB
+    to 34 isolation pfets of 2.0 um, SAE to 17 feet of 3.0 um, WLEN and RWLEN), every column's
+    sense node falls to 0 and is restored through its bitline, and the checkerboard toggles all 16
+    Q outputs; the word line still outlives the freeze by the decoder's four stages. What is left
+    would take a different structure: the word line ended at the driver from the trip, sense
+    nodes and isolation sized down with a lag that the loop absorbs, a pitch-matched periphery
+    (shorter global lines). Open; signoff/pending torsa:spec:read_energy.

@@ -12,7 +12,7 @@ pull down, sets the differential.
 - control: CLK, delayed by D1 (two slow inverters), sets the access latch ACC through a pulse
   gated by the registered CS. ACC turns the precharge off (PREB high) and starts the replica word
   lines at once: RWLEN = NOR2(ACCB, TRIP2). The data word line's enable waits for the lead:
-  WLEN = NOR2(ACCBD, TRIP2), ACCBD = NAND2(ACC, ACCB through one inverter loaded by a 1.0 um
+  WLEN = NOR2(ACCBD, KTRIP), ACCBD = NAND2(ACC, ACCB through one inverter loaded by a 1.0 um
   gate), so ACCBD falls late and rises at once when ACC falls. All inputs of the control (CS, WE) are the
   registers' outputs, captured on CLK.
 - replica_trim: a copy of a selected row's path (WLENB inverter, NOR3, first driver) and four
@@ -27,7 +27,9 @@ pull down, sets the differential.
 - Trip and freeze: TRIP = INV(RBL) (pfet-strong, switching above VDD/2). ISOB = OR(TRIP, WE) in
   two stages (NOR2, then a 16/6 um inverter for 17 isolation pairs). SAE = AND(ISOB, ACC, not WE)
   fires one gate after the isolation closes, with a fast edge (~60 ps at ss_cold): the foot's
-  kick on a slow edge eroded the frozen differential. TRIP2, two inverters after TRIP, ends WLEN and RWLEN.
+  kick on a slow edge eroded the frozen differential. TRIP2, two inverters after TRIP, ends
+  RWLEN; a second trip inverter on RBL, KTRIP, ends WLEN one stage after RBL's fall, so the word
+  line falls soon after the freeze (energy, doc/failures.md item 23).
 - Reset (D2): an AOI21 of SAE (a read) or WE.TRIP2 (a write), then two slow inverters, clears
   ACC. SAE falls with ACC while ISOB is still high; PREB falls; RBL recovers; TRIP falls and
   only then ISOB falls, so the sense amplifier's nodes are restored through the isolation from
@@ -45,26 +47,26 @@ signals (not committed). Half-supply crossings.
 | RWLEN rises | 543 | 814 |
 | PREB rises (precharge off) | 594 | 890 |
 | ACCBD falls (lead) | 647 | 971 |
-| WLEN rises | 734 | 1109 |
+| WLEN rises | 743 | 1121 |
 | RWL0 rises | 777 | 1166 |
-| RBL half | 876 | 1283 |
-| WL1 rises | 941 | 1416 |
-| TRIP rises | 979 | 1439 |
-| TRIP2 rises | 1104 | 1616 |
-| ISOB rises (isolation closed) | 1111 | 1620 |
-| WLEN falls | 1168 | 1694 |
-| SAE rises | 1222 | 1773 |
-| WL1 falls | 1344 | 1949 |
-| RWL0 falls | 1366 | 1996 |
-| ACC falls (reset) | 1729 | 2470 |
-| Q0 falls (half supply) | 1799 | 2694 |
-| PREB falls (precharge on) | 1887 | 2682 |
-| SAE falls | 2155 | 3121 |
-| ISOB falls | 2360 | 3412 |
+| RBL half | 879 | 1287 |
+| WL1 rises | 949 | 1430 |
+| TRIP rises | 985 | 1445 |
+| WLEN falls | 1064 | 1540 |
+| TRIP2 rises | 1092 | 1597 |
+| ISOB rises (isolation closed) | 1116 | 1625 |
+| SAE rises | 1227 | 1779 |
+| WL1 falls | 1242 | 1798 |
+| RWL0 falls | 1349 | 1969 |
+| ACC falls (reset) | 1734 | 2476 |
+| Q0 falls (half supply) | 1804 | 2703 |
+| PREB falls (precharge on) | 1891 | 2688 |
+| SAE falls | 2160 | 3127 |
+| ISOB falls | 2375 | 3433 |
 
-|BL - BLB| when ISOB crosses half supply (read 2): 283 mV at tt, 289 mV at ss_cold; SO - SOB at
-that instant 132 and 102 mV. The word line is up ~400 ps (tt) and falls ~230 ps after the
-isolation closes; the deeper bitline ends at 0.85 V (read 2, tt).
+|BL - BLB| when ISOB crosses half supply (read 2): 277 mV at tt, 278 mV at ss_cold; SO - SOB at
+that instant 128 and 95 mV. The word line falls ~125 ps (tt) after the isolation closes; the
+deeper bitline ends at 1.16 V (read 2, tt).
 
 ## The differential
 
@@ -84,8 +86,8 @@ that F is small against K / n, and a code step from n to n - 1 then moves dV_BL 
 1 / (n - 1) of itself (16.7% at code 1).
 
 Least-squares fit of K / n + F to codes 0-3 of the table below (residuals under 5 mV):
-K = 1.60 V, F = 42 mV (tt); 1.75 V, 27 mV (ss_cold); 1.53 V, 62 mV (ff_hot); 1.49 V, 20 mV
-(sf_hot); 1.19 V, 52 mV (fs_hot). K is larger than C_RBL / C_BL . dV_trip (~0.75 V) because
+K = 1.63 V, F = 27 mV (tt); 1.83 V, 5 mV (ss_cold); 1.59 V, 43 mV (ff_hot); 1.56 V, 5 mV
+(sf_hot); 1.21 V, 43 mV (fs_hot). K is larger than C_RBL / C_BL . dV_trip (~0.75 V) because
 TRIP's own delay grows as the replica bitline's slope falls with n: that part of t_freeze
 scales as 1 / n and counts in K.
 
@@ -98,14 +100,14 @@ Nominal dv_sae_mv (mV, the smaller of the two reads) by code, from `make trim-sw
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 7 | step 1 to 2 |
 |---|---|---|---|---|---|---|---|
-| tt | 244 | 267 | 312 | 361 | 387 | 1186 | 16.9% |
-| ss_cold | 244 | 276 | 323 | 374 | 384 | 1256 | 16.8% |
-| ff_hot | 252 | 280 | 319 | 367 | 402 | 1228 | 13.7% |
-| sf_hot | 206 | 233 | 271 | 317 | 341 | 1088 | 16.4% |
-| fs_hot | 200 | 221 | 252 | 289 | 318 | 974 | 14.1% |
+| tt | 233 | 255 | 303 | 352 | 382 | 1215 | 18.8% |
+| ss_cold | 232 | 266 | 314 | 368 | 380 | 1276 | 17.8% |
+| ff_hot | 239 | 270 | 310 | 358 | 396 | 1258 | 14.9% |
+| sf_hot | 199 | 227 | 267 | 315 | 340 | 1114 | 17.9% |
+| fs_hot | 193 | 215 | 244 | 283 | 314 | 984 | 13.8% |
 
 The step from code 3 to code 4 (RWL4's four cells off, RWL1 and RWL2's three on) is the smallest
-(2.7% at ss_cold): the group drivers were sized for the step at the corners' code, 1 to 2
+(3.3% at ss_cold): the group drivers were sized for the step at the corners' code, 1 to 2
 (trim/sweep.md has every step; design review R4 stays open for the others).
 
 ## Open to attack
@@ -113,10 +115,19 @@ The step from code 3 to code 4 (RWL4's four cells off, RWL1 and RWL2's three on)
 - The lead (one gate and the NAND2) and the freeze path are different gates; F moves with corner
   and mismatch. If t_lead exceeds t_RBL(n) + t_freeze the isolation closes before the word line
   opens.
-- The word line stays up after the freeze until TRIP2 ends WLEN and the decoder brings the word
-  line down (~235 ps at tt): the bitline swing, and the read energy, go on after the freeze.
+- The word line stays up after the freeze until KTRIP ends WLEN and the decoder brings the word
+  line down (~125 ps at tt): the bitline swing, and the read energy, go on after the freeze; on a
+  mismatch seed the word line can fall before the isolation closes, and the differential is then
+  the word line's (the worst of twenty seeds at ss_cold fell to 130 mV with KTRIP, 198 mV without).
 - Code 0 (n = 8) gives the smallest differential, code 7 (n = 1, and every write) the longest
   pulse.
 - Power-up: ACC may come up set; RBL, the sense nodes and the registers anywhere.
 - A write directly after a read; a read directly after a write (the bitline driven to 0 must be
   restored within the cycle at 200 MHz).
+
+## Reviews
+
+Two fresh reviewers, each given only the specification and this page as it then stood, broke
+the loop: the first the earlier loop that ended the word line at the freeze (dropped, doc/failures.md
+item 16), the second this one. Their findings, with the test or run that covers each, are
+L1.1-L1.8 and L2.1-L2.8 in doc/design_review.rst.
