@@ -65,7 +65,7 @@ Design review of the architecture (R1-R10)
      - Simulation time: the whole-macro march is 15-30 min a corner; CI at 60-80 min against 30
      - medium
      - the power-up check opens the march; the read slice is pruned to the read path; the march's supply ramp and idle cycles are shortened
-     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py). .ci/run on a clean clone of fbfb82f: 12.3 min on 8 cores; CPU in the benches ~89 min (march 3209 s for five corners, read 1806 s for 105 runs, trim_step 131 s, offset 120 s, colpair's read 72 s)
+     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py). .ci/run on a clean clone of 30a2f30: 11.8 min on 8 cores; CPU in the benches ~80 min (march 3095 s for five corners, read 1481 s for 105 runs, trim_step 85 s, offset 95 s, colpair's read 64 s), from ~107 min before the march was shortened
    * - R10
      - Leakage per bit ~7-10 nA at ff_hot against the 2 nA stretch row
      - low
@@ -120,7 +120,7 @@ Issue 6: the review of the landed design
    * - I3
      - Read energy 7.67 pJ against 3.0, mostly periphery
      - high
-     - one replica row copy with four light group lines in place of three fully loaded lines; data registers clocked only on writes (icg); fewer delay stages (D1 2, D2 3); a smaller out-latch enable. Attempt 2: 6.92 pJ
+     - one replica row copy with four light group lines in place of three fully loaded lines; data registers clocked only on writes (icg); fewer delay stages (D1 2, D2 3); a smaller out-latch enable (attempt 2, 6.92 pJ); KTRIP ends the word line sooner (attempt 3, 6.72 pJ). The row stands unmet
      - `make energy`; row `read_energy` (tt); attempts in signoff/pending and doc/failures.md
    * - I4
      - The sense nodes lag the bitlines through the isolation: the latch resolves less than dv_sae_mv

@@ -47,31 +47,36 @@ periphery) is drawn by layout/colpair.py (doc/colpair.png).
 ## Results
 
 Every row of the locked limits (signoff/torsa.limits.toml) and the project's own rows
-(signoff/torsa.toml), each corner's figure, on the schematic netlist (no block is drawn yet).
-The figures below come from the whole sign-off, `signoff run signoff/torsa.toml`, as `make test`
-ran it inside `.ci/run` on a clean clone of commit 70b627d (every bench at the five locked
-corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V
-85 C, all at trim code 1 from trim/codes.sp); later commits change comments and documents
-only. The table was typed out by `python3 doc/results_table.py build/signoff/torsa/spec/values.csv
-signoff/torsa.toml`. A mismatch row shows the worst of its twenty seeds at each corner (the
-sigma, for sense_offset_sigma). Benches: march (whole macro) for function_typical,
-checkerboard_200mhz, power_up, read_access, read_energy, leakage, q_unchanged_on_writes and
-no_missed_toggles; read (read slice) for bitline_differential, read_slice_function and
-bl_restored; offset for sense_offset_sigma; snm for read_snm; cratio for replica_load_match.
-That run ended SIGNOFF OPEN; .ci/run took 23 minutes on 8 cores (the march, ~22 minutes a
-corner, runs its five corners in parallel), and its one planted fault was caught.
+(signoff/torsa.toml), each corner's figure. The figures come from the whole sign-off,
+`signoff run signoff/torsa.toml`, as `make test` ran it inside `.ci/run` on a clean clone of
+commit 30a2f30 (every bench at the five locked corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C,
+ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V 85 C, all at trim code 1 from trim/codes.sp);
+later commits change documents only. The table was typed out by `python3 doc/results_table.py
+build/signoff/torsa/spec/values.csv signoff/torsa.toml`. A mismatch row shows the worst of its
+twenty seeds at each corner (the sigma, for sense_offset_sigma).
+
+Which netlist: "extracted colpair" marks the rows whose bench holds the column pair (march, read,
+trim_step, cratio): they simulate colpair's C-only extraction from the drawn layout
+(layout/colpair.py, Magic, netgen-matched) with every other block as schematic. "schematic"
+marks the benches of leaf blocks alone (offset: sense amplifier and out latch; snm: bit cell).
+Benches: march (whole macro) for function_typical, checkerboard_200mhz, power_up, read_access,
+read_energy, leakage, q_unchanged_on_writes and no_missed_toggles; read (read slice) for
+bitline_differential, read_slice_function, read_slice_mismatch and bl_restored; trim_step for
+trim_step; offset for sense_offset_sigma; snm for read_snm; cratio for replica_load_match.
+signoff/colpair.toml, in the same run: Magic DRC and KLayout DRC clean, LVS match, extraction,
+planted layout fault caught; its locked row stays open on a 'tool:' reason (below).
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | state |
 |---|---|---|---|---|---|---|---|
-| function_typical | = 512 bits | 512 |  |  |  |  | met (schematic) |
-| checkerboard_200mhz | = 512 bits | 512 | 512 | 512 | 512 | 512 | met (schematic) |
-| power_up | = 32 bits | 32 | 32 | 32 | 32 | 32 | met (schematic) |
-| read_access | <= 4 ns | 1.661 | 2.433 | 1.306 | 2.103 | 2.052 | met (schematic) |
-| bitline_differential | >= 100 mV | 817 | 945.7 | 809.1 | 752.5 | 536.1 | met (schematic) |
-| sense_offset_sigma | <= 20 mV | 7.87 | 7.419 | 8.125 | 7.846 | 8.053 | met (schematic) |
+| function_typical | = 512 bits | 512 |  |  |  |  | met (extracted colpair) |
+| checkerboard_200mhz | = 512 bits | 512 | 512 | 512 | 512 | 512 | met (extracted colpair) |
+| power_up | = 32 bits | 32 | 32 | 32 | 32 | 32 | met (extracted colpair) |
+| read_access | <= 4 ns | 2.08 | 3.155 | 1.601 | 2.582 | 2.568 | met (extracted colpair) |
+| bitline_differential | >= 100 mV | 241.4 | 129.8 | 250.9 | 206.2 | 190.9 | met (extracted colpair) |
+| sense_offset_sigma | <= 20 mV | 10.14 | 9.524 | 10.62 | 10 | 10.29 | met (schematic) |
 | read_snm | >= 150 mV | 497.9 | 460.7 | 500.8 | 408.7 | 484.6 | met (schematic) |
-| read_energy | <= 3 pJ | 7.67 |  |  |  |  | missed (schematic) |
-| leakage | <= 2 nA |  |  | 11.63 |  |  | missed (stretch) (schematic) |
+| read_energy | <= 3 pJ | 6.718 |  |  |  |  | missed (extracted colpair) |
+| leakage | <= 2 nA |  |  | 15.35 |  |  | missed (stretch) (extracted colpair) |
 | model_agreement | -15 to 15 mV |  |  |  |  |  | not measured |
 | trim_code | <= 0 codes |  |  |  |  |  | not measured |
 | trim_bench | <= 0  |  |  |  |  |  | not measured |
@@ -79,23 +84,31 @@ corner, runs its five corners in parallel), and its one planted fault was caught
 | trim_setup_slack | >= 0 ns |  |  |  |  |  | not measured |
 | trim_hold_slack | >= 0 ns |  |  |  |  |  | not measured |
 | trim_routed | <= 0 violations |  |  |  |  |  | not measured |
-| read_slice_function | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (schematic) |
-| bl_restored | <= 50 mV | 0.159 | 5.573 | 0.124 | 0.305 | 0.353 | met (schematic) |
-| q_unchanged_on_writes | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (schematic) |
-| no_missed_toggles | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (schematic) |
-| replica_load_match | 0.9 to 1.1 ratio | 1.07 | 1.066 | 1.08 | 1.065 | 1.073 | met (schematic) |
+| read_slice_function | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (extracted colpair) |
+| bl_restored | <= 50 mV | 0.224 | 1.934 | 0.147 | 0.392 | 0.48 | met (extracted colpair) |
+| q_unchanged_on_writes | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (extracted colpair) |
+| no_missed_toggles | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (extracted colpair) |
+| replica_load_match | 0.9 to 1.1 ratio | 1.058 | 1.054 | 1.069 | 1.057 | 1.065 | met (extracted colpair) |
+| trim_step | >= 10 % | 20.45 | 13.27 | 16.33 | 18.9 | 14.53 | met (extracted colpair) |
+| read_slice_mismatch | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (extracted colpair) |
+
+That run ended SIGNOFF OPEN for both configurations; .ci/run took 11.8 min on 8 cores (set-up 16 s,
+colpair.toml 17 s, torsa.toml 673 s). The benches' CPU time was ~80 min: march 3095 s (five
+corners in parallel, ~11 min each), read 1481 s (105 runs), trim_step 85 s, offset 95 s (100
+runs), colpair's read 64 s, cratio and snm 11 s. Its one planted circuit fault and its planted
+layout fault were caught.
 
 Where a row is missed or not measured it stands in signoff/pending with its reason and best
-figure; the run prints that list. The stretch row (leakage) gates nothing. read_energy is
-missed by 2.6x: the per-block breakdown and the levers are in signoff/pending and
-doc/failures.md. The differential at sense-enable is far above the 100 mV row at every code
-(trim/sweep.md, `make trim-sweep`): the trim moves it by only 1.4-38% a code, short of design
-review R4's target (pending, r4-replica-term).
+figure; the run prints that list. The stretch row (leakage) gates nothing. read_energy is missed
+after three recorded attempts (7.67, 6.92 and 6.72 pJ): the split by block (`make energy`) and
+what is left are in doc/failures.md item 23. The trim code now sets the differential: from code 1
+to code 2 it grows by 13-20% at every corner (row trim_step); `make trim-sweep` gives every
+code's figure (trim/sweep.md), and `make crossings` the shortest benches at the crossings of
+supply, temperature, process and passives (doc/crossings.md).
 
-Other figures (printed, no row), from the same `signoff run` made in the work tree on commit
-4786de8, the same circuits with the parents' netlist lines in another order: word-line pulse of the first read of word 5
-(`wl_pulse_ns`, bench march) 0.77 ns at tt, 1.05 ns at ss_cold, 0.61 ns at ff_hot, 0.94 ns at
-sf_hot and fs_hot; no Q bit moved on a write or deselected cycle at any corner.
+Other figures (printed, no row), same run: the first pulse of word line 5, a write at code 7
+(`wl_pulse_ns`, bench march): 0.73 ns at tt, 0.97 ns at ss_cold, 0.59 ns at ff_hot, 0.91 ns at
+sf_hot, 0.97 ns at fs_hot.
 
 ## Sign-off: `signoff`
 

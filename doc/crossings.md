@@ -7,8 +7,8 @@ run (no mismatch), at points of process, supply, temperature and passives that t
 locked corners do not hold, and at every process's four supply and temperature ends
 and its locked corner.
 
-- Command: `make crossings` (`python3 tools/crossings.py`), 2026-12-25 16:54; wall time 3.1 min, CPU time 6.1 min (ngspice and signoff, at most 2 runs at a time).
-- Commit 2058aee with uncommitted changes in benches/cratio.sp, benches/gen_march.py, benches/march.sp, benches/march_schedule.csv, benches/march_stim.sp, benches/read.sp, measure/march.py, signoff/torsa.toml, spice/array.spice, spice/colpair.spice, spice/control.spice, spice/gen_parents.py, spice/out_latch.spice, spice/replica_trim.spice, spice/sense_amp.spice, spice/torsa.spice, trim/codes.sp, trim/sweep.md, trim/sweep.py, benches/read_slice.inc, benches/trim_step.sp, signoff/colpair.toml, spice/icg.spice.
+- Command: `make crossings` (`python3 tools/crossings.py`), 2026-12-25 18:51; wall time 2.6 min, CPU time 5.0 min (ngspice and signoff, at most 2 runs at a time).
+- Commit 30a2f30 with uncommitted changes in signoff/pending.
 - Runs: `signoff sim build/crossings/crossings.toml snm offset cratio read --corner x_tt_162_85_typ,x_tt_162_m40_typ,x_tt_198_85_typ,x_tt_198_m40_typ,tt,x_ss_162_85_high,ss_cold,x_ss_198_85_high,x_ss_198_m40_high,x_ff_162_85_low,x_ff_162_m40_low,ff_hot,x_ff_198_m40_low,sf_hot,x_sf_162_m40_high,x_sf_198_85_high,x_sf_198_m40_high,fs_hot,x_fs_162_m40_low,x_fs_198_85_low,x_fs_198_m40_low,x_ff_198_85_high,x_ss_162_m40_low --samples 0 -j 2 --out build/crossings/sim` (exit 0); reads at another code than the deck's under build/crossings/runs/POINT/codeK/.
 - Trim code: for each process, the read slice at 1.62 V and 85 C, code by code from 0; the first code whose dv_sae_mv is at least 115 mV, plus one of guard (trim/sweep.py's rule, one nominal run a code). Every read of that process runs at that code.
 - A figure is printed beside the limit of the row that names it; 'outside' marks one outside that limit; FAIL marks a run that printed an error line (with the figure it printed, if any) or a figure missing or garbled. Rows on twenty seeds are seen here at one nominal run.
@@ -17,11 +17,11 @@ and its locked corner.
 
 | process | point | dv_sae_mv by code | code |
 |---|---|---|---|
-| tt | x_tt_162_85_typ | 0: 201.3 | 1 |
-| ss | x_ss_162_85_high | 0: 202.7 | 1 |
-| ff | x_ff_162_85_low | 0: 200.5 | 1 |
-| sf | sf_hot | 0: 200.8 | 1 |
-| fs | fs_hot | 0: 196 | 1 |
+| tt | x_tt_162_85_typ | 0: 197.4 | 1 |
+| ss | x_ss_162_85_high | 0: 198 | 1 |
+| ff | x_ff_162_85_low | 0: 199.3 | 1 |
+| sf | sf_hot | 0: 198.7 | 1 |
+| fs | fs_hot | 0: 192.7 | 1 |
 
 ## Outside a limit
 
@@ -36,29 +36,29 @@ and its locked corner.
 | point | process | V | C | passives | code | snm.read_snm_mv | offset.vos_mv | cratio.c_ratio | cratio.c_bl_ff | cratio.c_rbl_ff | read.reads_correct | read.dv_sae_mv | read.bl_restore_mv | read.bl_next_edge_v | read.t_sae_ns | why |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | | | | | | at least 150 mV | sigma of 20 seeds at most 20 mV | 0.9 to 1.1 ratio |  |  | = 2 reads | at least 100 mV | at most 50 mV |  |  | |
-| x_tt_162_85_typ | tt | 1.62 | 85 | typical | 1 | 454.2 | 0.1282 | 1.021 | 45.93 | 46.9 | 2 | 226.7 | 1.023 | 1.619 | 1.348 | trim point |
-| x_tt_162_m40_typ | tt | 1.62 | -40 | typical | 1 | 454.8 | -0.09155 | 1.019 | 42.84 | 43.66 | 2 | 277 | 1.086 | 1.619 | 1.343 | an end, at the trim code |
-| x_tt_198_85_typ | tt | 1.98 | 85 | typical | 1 | 519.7 | 0.1282 | 1.024 | 46.19 | 47.3 | 2 | 267.7 | 0.582 | 1.979 | 0.9755 | an end, at the trim code |
-| x_tt_198_m40_typ | tt | 1.98 | -40 | typical | 1 | 543.5 | -0.01831 | 1.02 | 44.71 | 45.59 | 2 | 310.3 | 0.386 | 1.98 | 0.8794 | an end, at the trim code |
-| tt | tt | 1.8 | 27 | typical | 1 | 497.9 | 0.1282 | 1.02 | 45.21 | 46.13 | 2 | 268.4 | 0.635 | 1.799 | 1.092 | the locked corner |
-| x_ss_162_85_high | ss | 1.62 | 85 | high | 1 | 466 | -0.01831 | 1.02 | 45.9 | 46.8 | 2 | 229.5 | 9.959 | 1.61 | 1.586 | trim point |
-| ss_cold | ss | 1.62 | -40 | high | 1 | 460.7 | -0.09155 | 1.019 | 42.52 | 43.32 | 2 | 277.8 | 19.05 | 1.601 | 1.595 | an end, at the trim code; the locked corner |
-| x_ss_198_85_high | ss | 1.98 | 85 | high | 1 | 537.7 | -0.05493 | 1.02 | 46.35 | 47.3 | 2 | 268.5 | 0.81 | 1.979 | 1.126 | an end, at the trim code; slow at high supply, hot |
-| x_ss_198_m40_high | ss | 1.98 | -40 | high | 1 | 560.6 | -0.09155 | 1.016 | 45.24 | 45.97 | 2 | 300.3 | 0.556 | 1.979 | 1.012 | an end, at the trim code; slow and cold, at high supply |
-| x_ff_162_85_low | ff | 1.62 | 85 | low | 1 | 440.6 | 0.531 | 1.026 | 45.91 | 47.12 | 2 | 226.3 | 0.679 | 1.619 | 1.162 | trim point; fast and hot at low supply |
-| x_ff_162_m40_low | ff | 1.62 | -40 | low | 1 | 445.3 | 0.01831 | 1.018 | 43.11 | 43.9 | 2 | 290.6 | 0.515 | 1.619 | 1.144 | an end, at the trim code; fast and cold at low supply |
-| ff_hot | ff | 1.98 | 85 | low | 1 | 500.8 | 0.5676 | 1.026 | 46.14 | 47.32 | 2 | 270.9 | 0.411 | 1.98 | 0.8583 | an end, at the trim code; the locked corner |
-| x_ff_198_m40_low | ff | 1.98 | -40 | low | 1 | 522.4 | 0.2747 | 1.019 | 44.23 | 45.08 | 2 | 346.5 | 0.28 | 1.98 | 0.7764 | an end, at the trim code; fast and cold |
-| sf_hot | sf | 1.62 | 85 | high | 1 | 408.7 | 0.01831 | 1.019 | 44.87 | 45.73 | 2 | 233.1 | 1.543 | 1.618 | 1.372 | trim point; the locked corner |
-| x_sf_162_m40_high | sf | 1.62 | -40 | high | 1 | 406.6 | -0.1648 | 1.023 | 40.34 | 41.25 | 2 | 268.9 | 4.02 | 1.616 | 1.441 | an end, at the trim code; sf at the other temperature end |
-| x_sf_198_85_high | sf | 1.98 | 85 | high | 1 | 466.7 | 0.05493 | 1.023 | 45.39 | 46.44 | 2 | 269.8 | 0.546 | 1.979 | 0.9817 | an end, at the trim code |
-| x_sf_198_m40_high | sf | 1.98 | -40 | high | 1 | 489.4 | -0.1282 | 1.018 | 44.33 | 45.13 | 2 | 303.8 | 0.371 | 1.98 | 0.9084 | an end, at the trim code |
-| fs_hot | fs | 1.62 | 85 | low | 1 | 484.6 | 0.238 | 1.023 | 47.35 | 48.45 | 2 | 218.3 | 0.973 | 1.619 | 1.351 | trim point; the locked corner |
-| x_fs_162_m40_low | fs | 1.62 | -40 | low | 1 | 478.8 | -0.01831 | 1.011 | 44.71 | 45.21 | 2 | 272.6 | 0.861 | 1.619 | 1.293 | an end, at the trim code; fs at the other temperature end |
-| x_fs_198_85_low | fs | 1.98 | 85 | low | 1 | 564.4 | 0.1648 | 1.026 | 47.4 | 48.64 | 2 | 258.6 | 0.421 | 1.98 | 0.9783 | an end, at the trim code |
-| x_fs_198_m40_low | fs | 1.98 | -40 | low | 1 | 586.6 | 0.09155 | 1.022 | 45.14 | 46.11 | 2 | 309.7 | 0.396 | 1.98 | 0.865 | an end, at the trim code |
-| x_ff_198_85_high | ff | 1.98 | 85 | high | 1 | 500.8 | 0.5676 | 1.026 | 46.14 | 47.32 | 2 | 270.9 | 0.411 | 1.98 | 0.8583 | passives high against fast devices |
-| x_ss_162_m40_low | ss | 1.62 | -40 | low | 1 | 460.7 | -0.09155 | 1.019 | 42.52 | 43.32 | 2 | 277.8 | 19.05 | 1.601 | 1.595 | passives low against slow devices |
+| x_tt_162_85_typ | tt | 1.62 | 85 | typical | 1 | 454.2 | 0.1282 | 1.059 | 46.37 | 49.12 | 2 | 222.1 | 0.428 | 1.62 | 1.376 | trim point |
+| x_tt_162_m40_typ | tt | 1.62 | -40 | typical | 1 | 454.8 | -0.09155 | 1.056 | 43.24 | 45.66 | 2 | 268.1 | 0.305 | 1.62 | 1.369 | an end, at the trim code |
+| x_tt_198_85_typ | tt | 1.98 | 85 | typical | 1 | 519.7 | 0.1282 | 1.061 | 46.63 | 49.49 | 2 | 261.2 | 0.211 | 1.98 | 0.9968 | an end, at the trim code |
+| x_tt_198_m40_typ | tt | 1.98 | -40 | typical | 1 | 543.5 | -0.01831 | 1.056 | 45.11 | 47.62 | 2 | 307 | 0.133 | 1.98 | 0.8985 | an end, at the trim code |
+| tt | tt | 1.8 | 27 | typical | 1 | 497.9 | 0.1282 | 1.058 | 45.6 | 48.24 | 2 | 255.3 | 0.224 | 1.8 | 1.115 | the locked corner |
+| x_ss_162_85_high | ss | 1.62 | 85 | high | 1 | 466 | -0.01831 | 1.057 | 46.32 | 48.95 | 2 | 222.7 | 1.601 | 1.618 | 1.618 | trim point |
+| ss_cold | ss | 1.62 | -40 | high | 1 | 460.7 | -0.09155 | 1.054 | 42.93 | 45.25 | 2 | 266.5 | 1.934 | 1.618 | 1.624 | an end, at the trim code; the locked corner |
+| x_ss_198_85_high | ss | 1.98 | 85 | high | 1 | 537.7 | -0.05493 | 1.057 | 46.75 | 49.44 | 2 | 260.6 | 0.315 | 1.98 | 1.15 | an end, at the trim code; slow at high supply, hot |
+| x_ss_198_m40_high | ss | 1.98 | -40 | high | 1 | 560.6 | -0.09155 | 1.049 | 45.63 | 47.87 | 2 | 305.8 | 0.19 | 1.98 | 1.034 | an end, at the trim code; slow and cold, at high supply |
+| x_ff_162_85_low | ff | 1.62 | 85 | low | 1 | 440.6 | 0.531 | 1.069 | 46.27 | 49.47 | 2 | 223.4 | 0.251 | 1.62 | 1.186 | trim point; fast and hot at low supply |
+| x_ff_162_m40_low | ff | 1.62 | -40 | low | 1 | 445.3 | 0.01831 | 1.058 | 43.49 | 46.01 | 2 | 286.1 | 0.176 | 1.62 | 1.167 | an end, at the trim code; fast and cold at low supply |
+| ff_hot | ff | 1.98 | 85 | low | 1 | 500.8 | 0.5676 | 1.069 | 46.47 | 49.66 | 2 | 270.1 | 0.147 | 1.98 | 0.8772 | an end, at the trim code; the locked corner |
+| x_ff_198_m40_low | ff | 1.98 | -40 | low | 1 | 522.4 | 0.2747 | 1.058 | 44.58 | 47.18 | 2 | 326.7 | 0.095 | 1.98 | 0.7919 | an end, at the trim code; fast and cold |
+| sf_hot | sf | 1.62 | 85 | high | 1 | 408.7 | 0.01831 | 1.057 | 45.31 | 47.91 | 2 | 226.7 | 0.392 | 1.62 | 1.399 | trim point; the locked corner |
+| x_sf_162_m40_high | sf | 1.62 | -40 | high | 1 | 406.6 | -0.1648 | 1.061 | 40.77 | 43.25 | 2 | 257.9 | 0.492 | 1.62 | 1.466 | an end, at the trim code; sf at the other temperature end |
+| x_sf_198_85_high | sf | 1.98 | 85 | high | 1 | 466.7 | 0.05493 | 1.06 | 45.86 | 48.62 | 2 | 270.5 | 0.182 | 1.98 | 1.002 | an end, at the trim code |
+| x_sf_198_m40_high | sf | 1.98 | -40 | high | 1 | 489.4 | -0.1282 | 1.053 | 44.73 | 47.1 | 2 | 294.9 | 0.117 | 1.98 | 0.9283 | an end, at the trim code |
+| fs_hot | fs | 1.62 | 85 | low | 1 | 484.6 | 0.238 | 1.065 | 47.63 | 50.74 | 2 | 214.8 | 0.48 | 1.62 | 1.379 | trim point; the locked corner |
+| x_fs_162_m40_low | fs | 1.62 | -40 | low | 1 | 478.8 | -0.01831 | 1.047 | 45.08 | 47.18 | 2 | 265.7 | 0.31 | 1.62 | 1.318 | an end, at the trim code; fs at the other temperature end |
+| x_fs_198_85_low | fs | 1.98 | 85 | low | 1 | 564.4 | 0.1648 | 1.066 | 47.75 | 50.88 | 2 | 256.7 | 0.235 | 1.98 | 0.9999 | an end, at the trim code |
+| x_fs_198_m40_low | fs | 1.98 | -40 | low | 1 | 586.6 | 0.09155 | 1.055 | 45.58 | 48.1 | 2 | 294.8 | 0.146 | 1.98 | 0.8835 | an end, at the trim code |
+| x_ff_198_85_high | ff | 1.98 | 85 | high | 1 | 500.8 | 0.5676 | 1.069 | 46.47 | 49.66 | 2 | 270.1 | 0.147 | 1.98 | 0.8772 | passives high against fast devices |
+| x_ss_162_m40_low | ss | 1.62 | -40 | low | 1 | 460.7 | -0.09155 | 1.054 | 42.93 | 45.25 | 2 | 266.5 | 1.934 | 1.618 | 1.624 | passives low against slow devices |
 
 ## Passives
 

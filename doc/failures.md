@@ -118,7 +118,10 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     extraction the first cut of the tool left on the macro's supply (mended: the drawn pair is a
     block of its own). Attempt 3, a second trip inverter (KTRIP) that ends WLEN one stage after
     RBL's fall, so the word line falls ~125 ps after the freeze (tt) and the deeper bitline stops
-    at 1.16 V instead of 0.85 V: 6.72 pJ at tt (same command on the changed control). Cause:
+    at 1.16 V instead of 0.85 V: 6.72 pJ at tt (.ci/run on a clean clone of 30a2f30; the split,
+    `python3 tools/energy.py` on the same scratch march: control 2.25, precharge 1.30, out latches
+    0.96, row decoder 0.70, drawn column pair 0.52, replica trim 0.44, flip-flops 0.35, sense
+    amplifiers 0.19, clock gate 0.02 pJ, summing to the total). Cause:
     the control drives ~300 fF of global lines every read (PREB to 17 precharges of 3.4 um, ISOB
     to 34 isolation pfets of 2.0 um, SAE to 17 feet of 3.0 um, WLEN and RWLEN), every column's
     sense node falls to 0 and is restored through its bitline, and the checkerboard toggles all 16
