@@ -51,7 +51,7 @@ Every row of the locked limits (signoff/torsa.limits.toml) and the project's own
 `signoff run signoff/torsa.toml`, as `make test` ran it inside `.ci/run` on a clean clone of
 commit 30a2f30 (every bench at the five locked corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C,
 ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V 85 C, all at trim code 1 from trim/codes.sp);
-later commits change documents only. The table was typed out by `python3 doc/results_table.py
+later commits change documents only (.ci/run on a clean clone of 3d99e38 gave the same values.csv, 11.1 min). The table was typed out by `python3 doc/results_table.py
 build/signoff/torsa/spec/values.csv signoff/torsa.toml`. A mismatch row shows the worst of its
 twenty seeds at each corner (the sigma, for sense_offset_sigma).
 
