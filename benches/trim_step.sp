@@ -38,11 +38,6 @@ save v(bl0) v(blb0) v(isob) v(half) v(code1) v(code2)
 tran 5p 28n 0 20p
 let d10 = v(bl0) - v(blb0)
 let d01 = v(blb0) - v(bl0)
-let dv = vector(4)
-let dv[0] = -1
-let dv[1] = -1
-let dv[2] = -1
-let dv[3] = -1
 let r1 = -1
 let r2 = -1
 let r3 = -1

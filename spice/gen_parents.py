@@ -35,8 +35,7 @@ def data_column(precharge: str) -> list:
 
 def colpair():
     wl = " ".join(f"WL{r}" for r in range(ROWS))
-    L = [HEADER.format(name="colpair", what=(
-        "Critical column pair: data column 0 and the replica column.")),
+    L = [HEADER.format(name="colpair"),
         f".subckt colpair BL BLB RBL {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN DIN Q SO SOB VDD VSS"]
     L += data_column("XPD")
     L += ["XWD BL BLB DIN WEN VDD VSS write_driver",
@@ -57,7 +56,7 @@ def colpair():
 
 def column():
     wl = " ".join(f"WL{r}" for r in range(ROWS))
-    L = [HEADER.format(name="column", what="One data column (1-15): 16 bit cells, precharge, sense amplifier, write driver, out latch."),
+    L = [HEADER.format(name="column"),
          f".subckt column {wl} PREB ISOB SAE DIN WEN Q VDD VSS"]
     L += data_column("XP")
     L += ["XWD BL BLB DIN WEN VDD VSS write_driver",
@@ -71,7 +70,7 @@ def array():
     wl = " ".join(f"WL{r}" for r in range(ROWS))
     d = " ".join(f"D{b}" for b in range(BITS))
     q = " ".join(f"Q{b}" for b in range(BITS))
-    L = [HEADER.format(name="array", what="The 16x16 array: colpair (column 0 and the replica), column 0's write driver and out latch, columns 1-15."),
+    L = [HEADER.format(name="array"),
          f".subckt array {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN {d} {q} RBL VDD VSS",
          f"XCP BL0 BLB0 RBL {wl} RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN D0 Q0 SO0 SOB0 VDD VSS colpair"]
     for b in range(1, BITS):
@@ -88,9 +87,7 @@ def torsa():
     wl = " ".join(f"WL{r}" for r in range(ROWS))
     dq = " ".join(f"DQ{b}" for b in range(BITS))
     q = " ".join(f"Q{b}" for b in range(BITS))
-    L = [HEADER.format(name="torsa", what=(
-        "The TORSA macro, 16 words x 16 bits: input registers, row decoder, control, replica\n"
-        "* trim and the array. Ports as in the architecture's port table.")),
+    L = [HEADER.format(name="torsa"),
          f".subckt torsa CLK CS WE A3 A2 A1 A0 {dpins} {qpins} TRIM2 TRIM1 TRIM0 VDD VSS",
          "* INPUT REGISTERS: address, WE and CS on every CLK edge, data only on writes (DCLK)"]
     for a in range(4):

@@ -146,9 +146,8 @@ def main() -> int:
             f = figs[k]
             dv = f.get("dv_sae_mv")
             step = "" if prev is None or dv is None else f"{100.0 * (dv - prev) / prev:+.1f}%"
-            ws = seeded.get((corner, k), "")
-            ws = ws if ws == "" or ws is None else f"{ws:.1f}"
-            lines.append(f"| {k} | {8 - k} | {'' if dv is None else f'{dv:.1f}'} | {ws or ''} | {step} | "
+            ws = seeded.get((corner, k))
+            lines.append(f"| {k} | {8 - k} | {'' if dv is None else f'{dv:.1f}'} | {'' if ws is None else f'{ws:.1f}'} | {step} | "
                          f"{f.get('dv_sa_mv', '')} | {f.get('t_sae_ns', '')} | {f.get('reads_correct', '')} |")
             prev = dv
         lines.append("")
