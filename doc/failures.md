@@ -129,3 +129,17 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     would take a different structure: the word line ended at the driver from the trip, sense
     nodes and isolation sized down with a lag that the loop absorbs, a pitch-matched periphery
     (shorter global lines). Open; signoff/pending torsa:spec:read_energy.
+24. **Bitlines not restored by the next edge.** With the 1.0 um precharge, the sense node restored
+    through the isolation at the cycle's end left the bitline 19 mV low at the next clock edge at
+    ss_cold, and the next read's differential lost about as much (trim_step at ss_cold read 8.0%
+    and 10.0%: read bench and trim_step bench, ss_cold, nominal). Fix: precharge 1.5 um (2 mV).
+25. **The lead against the sense nodes' lag.** A longer lead (1.5-2.0 um of gate load) raised the
+    code step at ss_cold to 10.6-11.1% but left the sense nodes 30-80 mV on some seeds: two of
+    forty seeds at ss_cold and sf_hot read wrong (read bench, twenty seeds each), with the SAE edge
+    lifting both sense nodes unequally before the latch fired. Fix: SAE's driver 20/8 um (edge
+    ~60 ps at ss_cold), the lead back to 1.0 um of load, and the code step taken from the group
+    drivers (RWL2 at 2x): 13.3-20.4% with 100 of 100 seeds right (.ci/run on 30a2f30).
+26. **A weaker latch pfet pair.** Cutting the sense pfet pair to 1.5 um (for less sense-node load
+    and lag), with or without 3.0 um isolation, lost one read of every pair on every seed at
+    ss_cold and sf_hot (read bench, twenty seeds, scratch copies): the winner no longer reached
+    the rail for the out latch. Rejected; the pair stays 2.5 um.
