@@ -3,9 +3,12 @@
 #   make test       the Python tests, the drawn column pair, the whole sign-off, the pending list
 #   make gds        build/gds/colpair.gds from layout/colpair.py (never committed)
 # Longer runs, recorded, not part of CI:
-#   make trim-sweep dv_sae_mv against trim code at every corner -> trim/codes.sp, trim/sweep.md
+#   make trim-sweep dv_sae_mv against trim code at every corner -> trim/sweep.md
 #   make crossings  the read slice's shortest runs at the range's crossings (doc/crossings.md)
 #   make energy     read energy per block at tt: `make march`, then its split-supply copy
+#   make trim-codes trim/codes.sp from the controller's search on the model at every corner
+#   make flow       the trim-search controller through the stock OpenROAD flow (flow/run.sh)
+#   make plots      the datasheet's PNGs (doc/plots.py) from the last sign-off run and make energy
 # Generated netlists and stimulus (committed with their generators):
 #   make netlists   spice/colpair, column, array, torsa and row_decoder
 #   make stimulus   benches/march_stim.sp and benches/march_schedule.csv
@@ -16,7 +19,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy clean
+.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy plots flow trim-codes clean
 
 all: march
 
@@ -47,8 +50,10 @@ pending:
 trim-sweep:
 	$(PYTHON) trim/sweep.py --corners tt ss_cold ff_hot sf_hot fs_hot
 
-energy: march
-	$(PYTHON) tools/energy.py
+# signoff sim exits 1 on the missed read_energy row itself; energy.py fails on a run with no output
+energy:
+	signoff sim signoff/torsa.toml march --corner tt; rc=$$?; [ $$rc -le 1 ] || exit $$rc
+	$(PYTHON) tools/energy.py --csv doc/energy_split.csv
 
 netlists:
 	$(PYTHON) spice/gen_row_decoder.py
@@ -58,6 +63,12 @@ stimulus:
 	$(PYTHON) benches/gen_march.py
 
 crossings: ; $(PYTHON) tools/crossings.py
+
+plots: ; $(PYTHON) doc/plots.py
+
+flow: ; flow/run.sh
+
+trim-codes: ; $(PYTHON) trim/from_controller.py
 
 clean:
 	rm -rf build

@@ -54,13 +54,13 @@ Design review of the architecture (R1-R10)
    * - R7
      - The trim's stopping rule does not protect the 100 mV row: a model macro that fails at random picks codes at random
      - medium
-     - comes with the model and the trim-search controller (not built): a model read fails below 115 mV worst-of-twenty dV or above 1e-9 failure probability
-     - controller bench cases 'codes 0-2 fail returns 4' and 'none passes returns 7 and fail' (signoff/pending `trim-controller`)
+     - the model (model/) writes each code's table with R7's flag (worst-of-twenty dV below 115 mV or failure probability above 1e-9); the model macro of the controller's bench (rtl/tb/torsa_model.sv) fails every read at a flagged code, and otherwise draws one die from a fixed seed, so the search is the same from run to run; only the controller on the model writes trim/codes.sp (`make trim-codes`)
+     - bench trim_rtl (cases 'codes 0-2 fail returns 4', 'none passes returns 7 and fail', 'only code 7 passes returns 7 and fail'), row `trim_bench`; bench trim (the search on the model at each corner), row `trim_code`
    * - R8
      - One code per die over supply and temperature: a die trimmed at one end loses 7-18% of dV at the other
      - medium
-     - the tester trims at 1.62 V and 85 C; each process's code from there is run at the other supply and temperature ends
-     - `make crossings` (tools/crossings.py), doc/crossings.md
+     - the tester trims at 1.62 V at both temperature ends and keeps the larger code (doc/datasheet.md, section 6): twenty seeds at the sf, 1.62 V, -40 C crossing misread four times at code 1, the code a trim at 85 C alone gives (doc/failures.md item 27); each process's code from 1.62 V and 85 C is run at the other supply and temperature ends
+     - `make crossings` (tools/crossings.py), doc/crossings.md; twenty seeds at seven crossings (doc/failures.md item 27)
    * - R9
      - Simulation time: the whole-macro march is 15-30 min a corner; CI at 60-80 min against 30
      - medium
@@ -87,8 +87,8 @@ Second review of the plan
    * - S1
      - A model macro that fails reads below 115 mV stops at a higher code than a die, which fails only below its own offset; the die ships at a code no row ran
      - high
-     - the replica is sized so that code 1 gives at least 115 mV on the worst of twenty seeds at every corner and crossing; trim/sweep.py judges a code whose nominal differential is below 200 mV on twenty seeds; the model macro is to fail reads on the offset too (with the model)
-     - row `bitline_differential` (twenty seeds at code 1, every corner); `make trim-sweep`; `make crossings`; the model's part: signoff/pending `review2-case1`
+     - the replica is sized so that code 1 gives at least 115 mV on the worst of twenty seeds at every corner and crossing; trim/sweep.py judges a code whose nominal differential is below 200 mV on twenty seeds; the model macro fails a read when the sense nodes' differential, with its cell's spread, is below its column's drawn offset (rtl/tb/torsa_model.sv), as well as on R7's flag
+     - row `bitline_differential` (twenty seeds at code 1, every corner); `make trim-sweep`; `make crossings`; bench trim_rtl (the marginal-die case), row `trim_bench`
    * - S2
      - Crossing runs keep each corner's own code, not the code a die keeps after the 1.62 V / 85 C trim
      - medium
@@ -169,7 +169,7 @@ First review of the new loop (word line ended at the freeze; not built as review
      - The page's fit K / n + F did not match its own table (errors to 51 mV)
      - medium
      - refitted by least squares on codes 0-3 at every corner, residuals under 5 mV, in doc/read_loop.md
-     - doc/read_loop.md; the model (not built) takes it up
+     - doc/read_loop.md; the model (model/) computes the differential from block simulations, row `model_agreement`
    * - L1.3
      - Several code steps below 10% on the page's numbers
      - medium
@@ -178,8 +178,8 @@ First review of the new loop (word line ended at the freeze; not built as review
    * - L1.4
      - The search on an at-speed march passes code 0 at every corner and always returns code 1
      - low
-     - none now: the search rule is the specification's; the model and the controller decide it (signoff/pending `trim-controller`)
-     - controller bench (not built)
+     - none: the search rule is the specification's; on the model the controller returns code 1 at every locked corner (code 0 passes)
+     - bench trim, row `trim_code`
    * - L1.5
      - WE appeared to act unregistered: a write launched 0.3 ns after a read's edge would kill the read
      - none
@@ -231,8 +231,8 @@ Second review of the new loop (the loop as built)
    * - L2.4
      - The far end of the word line (column 15) is not simulated: a later word line there loses S times the delay
      - medium
-     - not mended: the read slice lumps the word line's other cells and wire at column 0; listed
-     - signoff/pending `wordline-far-end`
+     - simulated: a data column at the far end of a metal1 strap of 15 drawn columns' pitch sees its word line 0.6-1.4 ps after column 0 (a few mV of differential at most); no change needed
+     - bench read_far, `wl_far_delay_ps`; project row `far_column_differential`
    * - L2.5
      - A read directly after a code-7 write at ss_cold: TRIP must fall before the next ACC; margin ~0.9 ns estimated
      - medium

@@ -1,7 +1,6 @@
-* bitcell: 6T SRAM bit cell on SKY130 logic rules (nfet_01v8, pfet_01v8). Hand-written.
-* Ports: BL BLB WL VDD VSS. Storage nodes Q (BL side; Q high = stored 1) and QB.
-* Junction areas assume the drawn cell: bitline contacts shared with the cell above
-* (half the drain area here), supply contacts shared with the mirrored neighbour.
+* bitcell: 6T cell on logic rules
+* Junction areas are the drawn cell's: bitline contacts shared with the cell above, supply
+* contacts with the mirrored neighbour.
 .subckt bitcell BL BLB WL VDD VSS
 * pull-ups: minimum width, L 0.30. The long pass gate (below) is weak, so the pull-up
 * is weakened too: a bitline at 0 through the pass gate pulls the high node to 0.37 V

@@ -1,33 +1,6 @@
-* dff: rising-edge master-slave D flip-flop, Q only. Hand-written.
-* SKY130 sky130_fd_pr__nfet_01v8 / pfet_01v8, 20 devices.
-* Ports: D CLK Q VDD VSS. Captures D on CLK's rising edge; Q holds until the next one.
-* Use: 22 copies in the macro hold A3..A0, D15..D0, WE and CS. Q drives ~8-11 fF
-* (a write driver's input, or the row decoder's address input, ~11 fF at tt).
-*
-* Structure (transmission-gate master-slave, static in both phases):
-*   CLK -> inverter -> CKB -> inverter -> CK     (both clock phases made here, so
-*                                                 CLK sees one small inverter)
-*   master: D --TG1 (open while CLK low)--> M1 -> inverter -> M2
-*           clocked keeper M2 -> M1, on while CLK high
-*   slave:  M2 --TG2 (open while CLK high)--> S1 -> inverter -> Q
-*           clocked keeper Q -> S1, on while CLK low
-* Critical paths at CLK's rise: Q rising = CKB fall, CK rise, S1 fall (TG2 n),
-* Q rise (XPS); Q falling = CKB fall, S1 rise (XPM through TG2 p), Q fall (XNS).
-* Only the devices on these paths are wider than minimum.
-*
-* Length rules (leakage, this kit's pfet_01v8 models at ff_hot, 1.98 V, 85 C,
-* off current with |Vds| = 1.98 V):
-*   pfet L = 0.15: 3.7 nA at w = 0.42, 37 nA at w = 0.84, ~100 nA at w = 2 (the
-*     wider bins leak far more per um), so no pfet here is minimum length;
-*   pfet L = 0.20: ~0.08 nA at the widths used here (2.0, 2.5), ~0.62x the L = 0.15 drive
-*     at ss_cold: used on the four pfets of the critical paths;
-*   pfet L = 0.25: < 0.05 nA, ~0.5x drive: used on every other pfet;
-*   nfet L = 0.15: < 0.05 nA: all nfets are minimum length.
-* Standby leakage of one flip-flop at ff_hot (CLK low, DC operating point): 0.30-0.43 nA
-* in each of the four (D, Q) states.
-* Delays and leakages quoted here come from scratch ngspice runs (not committed).
-* Diffusions: ad = as = w x 0.29 um, pd = ps = 2 x (w + 0.29) um (contacted
-* diffusion; shared stack nodes counted the same, a small overestimate).
+* dff: rising-edge master-slave D flip-flop, transmission gates, static in both phases
+* No pfet is minimum length (at ff_hot a 0.84 um pfet at L 0.15 leaks 37 nA): L 0.20 on the four
+* pfets of the critical paths (~0.08 nA, 0.62x the drive), L 0.25 on the others; nfets L 0.15.
 .subckt dff D CLK Q VDD VSS
 * --- clock phases -----------------------------------------------------------
 * CKB = not CLK. n 1.0: CKB's fall starts both critical paths; p minimum, long:

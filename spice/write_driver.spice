@@ -1,8 +1,4 @@
-* write_driver: cross-coupled write driver for one column. Hand-written.
-* Ports: BL BLB DIN WEN VDD VSS. DIN = 1 writes a 1 (BL high, BLB low).
-* While WEN is low every path to a bitline is off: the NMOS stacks are cut at their
-* foot and the cross-coupled pair has its header off, so a read sees only junctions
-* and the pair's gates.
+* write_driver: cross-coupled write driver of one column
 .subckt write_driver BL BLB DIN WEN VDD VSS
 * local complements (minimum inverters, loaded by two gates each)
 XIDP DINB DIN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=1.13 ps=1.13

@@ -1,0 +1,144 @@
+* read_far: the read slice with a data column at the far end of the word lines (design review
+* L2.4): the replica and column 0 stay at the near end. Two reads at 200 MHz as in bench read (row 0,
+* a 1, then row 1, a 0). Figures: dv_far_mv and dv_near_mv, |BL - BLB| of the far column and of
+* column 0 at sense-enable (ISOB at half supply), the smaller of the two reads; wl_far_delay_ps, the
+* word line's half-supply rise at the far column after the near end; far_reads_correct, of 2.
+.include $ROOT/trim/codes.sp
+.param t0 = {trim_code - 2*floor(trim_code/2)}
+.param t1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param t2 = {floor(trim_code/4)}
+.param tck = 5n
+
+.include $ROOT/benches/read_slice.inc
+.include $ROOT/spice/column.spice
+
+VCLK CLK_n 0 PWL(0 {vdd} 1.95n {vdd} 2.05n 0 4.45n 0 4.55n {vdd} 6.95n {vdd} 7.05n 0 9.45n 0 9.55n {vdd} 11.95n {vdd} 12.05n 0 14.45n 0 14.55n {vdd})
+* CS: 1 for the two reads, 0 for the third cycle; WE 0; address 0 then 1
+VCS CS_n 0 PWL(0 0 9.45n 0 9.55n {vdd})
+VWE WE_n 0 {vdd}
+VA0 A0_n 0 PWL(0 {vdd} 4.45n {vdd} 4.55n 0)
+VA1 A1_n 0 {vdd}
+VA2 A2_n 0 {vdd}
+VA3 A3_n 0 {vdd}
+VT0 T0_n 0 {vdd*(1-t0)}
+VT1 T1_n 0 {vdd*(1-t1)}
+VT2 T2_n 0 {vdd*(1-t2)}
+* stored data: column 0 row 0 holds 1 (Q high), row 1 holds 0; the sense nodes start restored
+.ic v(xcp.xc0_q)={vdd} v(xcp.xc0_qb)=0 v(xcp.xc1_q)=0 v(xcp.xc1_qb)={vdd}
+.ic v(xctl.acc)=0 v(xctl.accb)={vdd} v(so0)={vdd} v(sob0)={vdd}
+
+
+* WORD LINES TO THE FAR COLUMN: rows 0 and 1 run on from the decoder's output past the other
+* columns (lumped at the near end in read_slice.inc) to a data column at the far end, on a metal1
+* strap of the drawn cell's pitch, 5.77 um a column (15 columns, 0.14 um wide), with ~0.12 fF/um
+* of wire. The far column is the schematic column (spice/column.spice) on the same control lines:
+* one column more than the macro's 16 on the word lines and control lines, a small pessimism.
+RW0S1 WL0 WL0S1 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S1 WL0S1 0 0.7f
+RW0S2 WL0S1 WL0S2 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S2 WL0S2 0 0.7f
+RW0S3 WL0S2 WL0S3 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S3 WL0S3 0 0.7f
+RW0S4 WL0S3 WL0S4 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S4 WL0S4 0 0.7f
+RW0S5 WL0S4 WL0S5 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S5 WL0S5 0 0.7f
+RW0S6 WL0S5 WL0S6 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S6 WL0S6 0 0.7f
+RW0S7 WL0S6 WL0S7 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S7 WL0S7 0 0.7f
+RW0S8 WL0S7 WL0S8 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S8 WL0S8 0 0.7f
+RW0S9 WL0S8 WL0S9 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S9 WL0S9 0 0.7f
+RW0S10 WL0S9 WL0S10 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S10 WL0S10 0 0.7f
+RW0S11 WL0S10 WL0S11 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S11 WL0S11 0 0.7f
+RW0S12 WL0S11 WL0S12 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S12 WL0S12 0 0.7f
+RW0S13 WL0S12 WL0S13 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S13 WL0S13 0 0.7f
+RW0S14 WL0S13 WL0S14 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S14 WL0S14 0 0.7f
+RW0S15 WL0S14 WL0F sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW0S15 WL0F 0 0.7f
+RW1S1 WL1 WL1S1 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S1 WL1S1 0 0.7f
+RW1S2 WL1S1 WL1S2 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S2 WL1S2 0 0.7f
+RW1S3 WL1S2 WL1S3 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S3 WL1S3 0 0.7f
+RW1S4 WL1S3 WL1S4 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S4 WL1S4 0 0.7f
+RW1S5 WL1S4 WL1S5 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S5 WL1S5 0 0.7f
+RW1S6 WL1S5 WL1S6 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S6 WL1S6 0 0.7f
+RW1S7 WL1S6 WL1S7 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S7 WL1S7 0 0.7f
+RW1S8 WL1S7 WL1S8 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S8 WL1S8 0 0.7f
+RW1S9 WL1S8 WL1S9 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S9 WL1S9 0 0.7f
+RW1S10 WL1S9 WL1S10 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S10 WL1S10 0 0.7f
+RW1S11 WL1S10 WL1S11 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S11 WL1S11 0 0.7f
+RW1S12 WL1S11 WL1S12 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S12 WL1S12 0 0.7f
+RW1S13 WL1S12 WL1S13 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S13 WL1S13 0 0.7f
+RW1S14 WL1S13 WL1S14 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S14 WL1S14 0 0.7f
+RW1S15 WL1S14 WL1F sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
+CW1S15 WL1F 0 0.7f
+XFAR WL0F WL1F 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PREB ISOB SAE DF WEN QF VDD 0 column
+VDF DF 0 0
+CQF QF 0 12f
+* the far column stores 1 in row 0 and 0 in row 1, as column 0 does
+.ic v(xfar.xc0.q)={vdd} v(xfar.xc0.qb)=0 v(xfar.xc1.q)=0 v(xfar.xc1.qb)={vdd}
+
+.control
+set num_threads=1
+save v(clk) v(isob) v(half) v(xfar.bl) v(xfar.blb) v(qf) v(bl0) v(blb0) v(wl0) v(wl0f) v(wl1) v(wl1f)
+tran 5p 14n 0 20p
+let dv1 = -1
+let dv2 = -1
+let dn1 = -1
+let dn2 = -1
+let lag1 = -1
+let lag2 = -1
+let f10 = v(xfar.bl) - v(xfar.blb)
+let f01 = v(xfar.blb) - v(xfar.bl)
+let n10 = v(bl0) - v(blb0)
+let n01 = v(blb0) - v(bl0)
+meas tran dv1 find f10 when v(isob)=v(half) rise=1
+meas tran dv2 find f01 when v(isob)=v(half) rise=2
+meas tran dn1 find n10 when v(isob)=v(half) rise=1
+meas tran dn2 find n01 when v(isob)=v(half) rise=2
+meas tran tn when v(wl1)=v(half) rise=1
+meas tran tf when v(wl1f)=v(half) rise=1
+meas tran q1 find v(qf) at=6.9n
+meas tran q2 find v(qf) at=11.9n
+let vd = v(half)[0]*2
+if dv1 > 0 & dv2 > 0 & dn1 > 0 & dn2 > 0
+  let dvfar = 1000*min(dv1, dv2)
+  let dvnear = 1000*min(dn1, dn2)
+  echo "dv_far_mv = $&dvfar"
+  echo "dv_near_mv = $&dvnear"
+  let wld = (tf - tn)*1e12
+  echo "wl_far_delay_ps = $&wld"
+else
+  echo "error: a read never reached sense-enable with the right sign (far $&dv1 $&dv2, near $&dn1 $&dn2)"
+end
+let qok = 0
+if q1 > vd/2
+  let qok = qok + 1
+end
+if q2 < vd/2
+  let qok = qok + 1
+end
+echo "far_reads_correct = $&qok"
+.endc
+.end

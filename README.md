@@ -10,39 +10,13 @@ word lines. So the differential is the replica's discharge, and the code sets it
 (doc/read_loop.md). The specification's main figure is read access: at most 4.0 ns from the
 clock edge to latched data at the worst corner after trim.
 
-Users: an SoC integrator (ports, timing, views, datasheet) and a test engineer (the trim
-procedure). The ports, the loop and the budgets are in the architecture; the macro's subcircuit
-is `torsa` in spice/torsa.spice. The critical column pair (colpair: data column 0, the replica
-column, their precharge, sense amplifier, write driver, out latch and the replica's dummy
-periphery) is drawn by layout/colpair.py (doc/colpair.png).
-
-## Block diagram
-
-```
-          CLK  CS  WE  A3..A0        D15..D0                 TRIM2..0
-           |    |   |     |             |                        |
-           |  +-v---v-----v--+   +------v------+                 |
-           +->| 6 dff on CLK |   | icg -> 16   |                 |
-           |  | (A, CS, WE)  |   | dff on DCLK |                 |
-           |  +--+---+-----+-+   +------+------+                 |
-           |  CSQ|WEQ|  AQ |        DQ |                          v
-     +-----------------+  +-----------------+          +------------------+
-     | control         |  | row_decoder     |  WLEN    | replica_trim     |
-     | edge pulse ->   |->| NAND2 predecode |<---------| row-path copy,   |
-     | access latch,   |  | NOR3 + drivers  |          | group lines of   |
-     | lead -> WLEN,   |  +--------+--------+   RWLEN  | 1,1,2,4 cells    |
-     | trip -> ISOB,   |-----------|------------------>+--------+---------+
-     | SAE, end WLEN   |           | WL0..WL15                  | RWL0,1,2,4
-     +---+--+--+--+--+-+           v                            v
-   PREB  |  |  |  |  ^ RBL   +---------------------------------------------+
-   ISOB  |  |  |  |  +-------| array: colpair (drawn; data column 0 with    |
-   SAE   |  |  |  |          |   its periphery + replica column, dummy      |
-   WEN   v  v  v  v          |   periphery on RBL) and columns 1-15: 16     |
-   --------------------------|   bit cells, precharge, sense_amp,           |
-                             |   write_driver, out_latch each               |
-                             +----------------------+-----------------------+
-                                                    | Q15..Q0
-```
+Users: an SoC integrator and a test engineer. **doc/datasheet.md** is the datasheet: block
+diagram, ports, read and write timing, the self-timed loop and the trim, characteristics per
+corner, the tester's trim procedure with the trim-search controller's ports, the read-failure
+model, and plots. The macro's subcircuit is `torsa` in spice/torsa.spice; the critical column
+pair is drawn by layout/colpair.py (doc/colpair.png); the trim-search controller is
+rtl/trim_search.sv, taken through the stock OpenROAD flow by flow/run.sh; the read-failure model
+is model/.
 
 ## Results
 
@@ -133,10 +107,13 @@ locked bitline_differential row of torsa.toml, on the same extraction, stands in
 
 `.ci/run` installs what these use (make and python3-venv from Debian where missing; numpy,
 scipy, matplotlib, pytest and klayout from PyPI into build/venv) and calls `make test`. ngspice
-45, Magic, netgen and `signoff` come with this kind of machine; CI fails if one is missing.
+45, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+$FLOW_HOME, and `signoff` come with this kind of machine; CI fails if one is missing.
 Longer runs, recorded, not in CI: `make trim-sweep` (the differential against every trim code
 at every corner, trim/sweep.md), `make crossings` (each block's shortest bench at the
-crossings of the ranges, doc/crossings.md), `make energy` (read energy per block at tt).
+crossings of the ranges, doc/crossings.md), `make energy` (read energy per block at tt,
+doc/energy_split.csv), `make trim-codes` (trim/codes.sp from the controller on the model),
+`make flow` (the controller's OpenROAD run alone), `make plots` (the datasheet's PNGs).
 
 ## What is where
 
@@ -144,10 +121,13 @@ crossings of the ranges, doc/crossings.md), `make energy` (read energy per block
 |---|---|
 | spice/ | one block a file, hand-written: bitcell, replica_cell, precharge, sense_amp, write_driver, out_latch, dff, icg, control, replica_trim; generated with their generators beside them: row_decoder (gen_row_decoder.py), colpair, column, array, torsa (gen_parents.py) |
 | layout/ | colpair.py draws the column pair with klayout.db (`make gds`, build/gds/colpair.gds, never committed); plot_colpair.py makes doc/colpair.png |
-| benches/ | plain ngspice decks: march (whole macro), read and trim_step (the read slice, read_slice.inc), offset, snm, cratio; gen_march.py writes the march's stimulus and schedule |
+| benches/ | plain ngspice decks: march (whole macro), read, read_far and trim_step (the read slice, read_slice.inc), offset, snm, cratio, dff_timing; gen_march.py writes the march's stimulus and schedule |
 | measure/ | the Python measurements the benches run after ngspice (march figures, SNM); product code with tests |
-| trim/ | codes.sp, the trim code of each corner, and sweep.md, its table (both generated by sweep.py) |
+| model/ | the read-failure model: block simulations at the corner, the equations, the prediction per code; the command bench `model` |
+| rtl/ | trim_search.sv, the trim-search controller; tb/ its model macro, self-checking bench and reset test; run_trim_rtl.py and trim_bench.py, the command benches trim_rtl and trim |
+| flow/ | run.sh, the stock OpenROAD flow on the controller (sky130hd, slow and fast corners, 5% derate), its config, SDC and timing script; the command bench trim_flow |
+| trim/ | codes.sp, the trim code of each corner, generated by from_controller.py (`make trim-codes`: the controller's search on the model); sweep.py and sweep.md, the transistor sweep of every code (`make trim-sweep`) |
 | signoff/ | torsa.toml and colpair.toml (cells, benches, project rows, faults), their locked limits (equal copies), pending |
-| tests/ | pytest tests of measure/, gen_march and the tools; tests/cases/ holds inputs the project wrote; tests/faults/ the planted-fault patches |
-| doc/ | read_loop.md (the loop, its events and the differential's equation), design_review.rst (every review finding with its test or run), failures.md (design failures, cause and fix), crossings.md (generated by tools/crossings.py), colpair.png, results_table.py |
+| tests/ | pytest tests of measure/, model/, the trim scripts, gen_march and the tools; tests/cases/ holds inputs the project wrote; tests/faults/ the planted-fault patches |
+| doc/ | datasheet.md; read_loop.md (the loop, its events and the differential's equation), design_review.rst (every review finding with its test or run), failures.md (design failures, cause and fix), crossings.md (generated by tools/crossings.py), plots.py (`make plots`: dv_code.png, p_fail.png, energy_split.png), energy_split.csv (generated by `make energy`), colpair.png, results_table.py |
 | tools/ | bench_times.py (each bench's run times, printed by `make test`), crossings.py (`make crossings`), energy.py (`make energy`) |

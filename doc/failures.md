@@ -143,3 +143,20 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     and lag), with or without 3.0 um isolation, lost one read of every pair on every seed at
     ss_cold and sf_hot (read bench, twenty seeds, scratch copies): the winner no longer reached
     the rail for the out latch. Rejected; the pair stays 2.5 um.
+27. **Misreads at the sf, 1.62 V, -40 C crossing.** Twenty seeds of the read slice at seven
+    crossings outside the locked corners (`signoff sim build/crossings/crossings.toml read
+    --corner x_sf_162_m40_high,x_fs_162_m40_low,x_tt_162_m40_typ,x_ff_162_m40_low,x_tt_162_85_typ,
+    x_ss_162_85_high,x_ff_162_85_low --samples 20 -j 2`, the configuration `make crossings` wrote on
+    30a2f30, circuits of 055bcc1, code 1): 136 of 140 seeds read both data right; at sf, 1.62 V,
+    -40 C four of twenty read the 0 as a 1. |BL - BLB| at the freeze was 208-282 mV there, but the
+    sense nodes held only 33-67 mV of it: they follow the bitline through the isolation with a much
+    longer lag at this crossing than at the locked corners (nominal run: 21% of |BL - BLB| reached
+    SO - SOB at the freeze, against 46% at tt; in the first 50 ps of the fall BL dropped 92 mV and
+    SO 31 mV; the cause inside the sense amplifier is not isolated yet) (waveform of the
+    nominal run, wrdata of BL, BLB, SO, SOB, ISOB and WL1, not committed). At code 2 all twenty
+    seeds read right (sense nodes 60-97 mV; the same command in a scratch copy with trim/codes.sp
+    giving code 2 at corner_index 3). Mend: the tester's procedure (doc/datasheet.md, section 6)
+    searches at 1.62 V at both temperature ends and keeps the larger code, since the bitline's
+    differential is smallest hot but the sense nodes' is smallest cold; a trim at 85 C alone
+    (design review R8's first procedure) would leave such dies at code 1. The circuit is not
+    changed: a wider isolation loads the bitline and the sense node more (item 26's trade).

@@ -1,0 +1,227 @@
+# TORSA datasheet
+
+TORSA is a 16-word x 16-bit single-port synchronous SRAM hard macro on SKY130 for the
+load/store unit of a small processor core. One supply, 1.62 to 1.98 V; -40 to 85 C. It is
+transistor-level SPICE on the kit's nfet_01v8 and pfet_01v8 (subcircuit `torsa`,
+spice/torsa.spice), with the critical column pair drawn (layout/colpair.py). The read is timed
+by a replica bitline whose speed is set by a 3-bit trim code; a test engineer finds the code on
+the tester with the trim-search controller (rtl/trim_search.sv) and the die keeps it.
+
+Where a figure comes from: **extracted colpair** means a transistor bench that simulates the
+drawn column pair's C-only extraction with every other block as schematic; **schematic** a
+transistor bench of a leaf block; **model** the Python model (model/) fitted on block
+simulations at the corner; **flow** the OpenROAD run of the controller. Every figure names its
+bench and run.
+
+## 1. Block diagram
+
+```
+          CLK  CS  WE  A3..A0        D15..D0                 TRIM2..0
+           |    |   |     |             |                        |
+           |  +-v---v-----v--+   +------v------+                 |
+           +->| 6 dff on CLK |   | icg -> 16   |                 |
+           |  | (A, CS, WE)  |   | dff on DCLK |                 |
+           |  +--+---+-----+-+   +------+------+                 |
+           |  CSQ|WEQ|  AQ |        DQ |                          v
+     +-----------------+  +-----------------+          +------------------+
+     | control         |  | row_decoder     |  WLEN    | replica_trim     |
+     | edge pulse ->   |->| NAND2 predecode |<---------| row-path copy,   |
+     | access latch,   |  | NOR3 + drivers  |          | group lines of   |
+     | lead -> WLEN,   |  +--------+--------+   RWLEN  | 1,1,2,4 cells    |
+     | trip -> ISOB,   |-----------|------------------>+--------+---------+
+     | SAE, end WLEN   |           | WL0..WL15                  | RWL0,1,2,4
+     +---+--+--+--+--+-+           v                            v
+   PREB  |  |  |  |  ^ RBL   +---------------------------------------------+
+   ISOB  |  |  |  |  +-------| array: colpair (drawn; data column 0 with    |
+   SAE   |  |  |  |          |   its periphery + replica column, dummy      |
+   WEN   v  v  v  v          |   periphery on RBL) and columns 1-15: 16     |
+   --------------------------|   bit cells, precharge, sense_amp,           |
+                             |   write_driver, out_latch each               |
+                             +----------------------+-----------------------+
+                                                    | Q15..Q0
+```
+
+| block | file | what it does |
+|---|---|---|
+| bitcell | spice/bitcell.spice | 6T cell, pull-ups L 0.30, long pass gate (slow read, the replica term dominates the differential) |
+| replica_cell | spice/replica_cell.spice | the bit cell's six devices with the left inverter's input on SEL: tied to discharge RBL as a cell reading 0 |
+| precharge | spice/precharge.spice | PMOS precharge and equaliser, on while PREB is low |
+| sense_amp | spice/sense_amp.spice | voltage latch behind PMOS isolation (ISOB), NMOS foot on SAE; no offset trim |
+| write_driver | spice/write_driver.spice | cross-coupled driver, every path off while WEN is low |
+| out_latch | spice/out_latch.spice | holds Q; open only while SAE is high |
+| dff, icg | spice/dff.spice, spice/icg.spice | input registers; the 16 data registers are clocked only on writes |
+| row_decoder | spice/row_decoder.spice (generated) | 4 address bits to 16 word lines: NAND2 predecode, NOR3 with WLENB, two-stage driver |
+| replica_trim | spice/replica_trim.spice | a copy of a selected row's path and four group word lines RWL0, RWL1, RWL2, RWL4 (1, 1, 2, 4 replica cells) |
+| control | spice/control.spice | the self-timed loop: access latch, lead, trip, isolation, sense-enable, reset |
+| colpair | layout/colpair.py (drawn), spice/colpair.spice (generated schematic) | data column 0 with its periphery and the replica column with a dummy periphery |
+
+## 2. Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | clock; every access starts on its rising edge; 200 MHz (5.0 ns cycle) at every corner |
+| CS | in | chip select, registered on CLK's rising edge; 0: the cycle does nothing and Q holds |
+| WE | in | write enable, registered; 1: write D to word A; 0: read word A |
+| A3..A0 | in | word address, registered on every edge |
+| D15..D0 | in | write data, registered only on write cycles (CS and WE high) |
+| Q15..Q0 | out | read data: valid t_access after the read's rising edge and held until the next read changes it; writes and deselected cycles leave it unchanged |
+| TRIM2..TRIM0 | in | replica trim code, static; code 0 the fastest (8 replica cells), code 7 the slowest (1 cell); a write uses code 7 whatever TRIM holds |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+Loads as simulated: Q drives 12 fF (bench read) or the march's load; every input is driven by a
+CMOS inverter on its own supply with 100 ps edges (CLK: ~100 ps with the 22 registers and the
+control, ~60 fF).
+
+## 3. Timing
+
+```
+ cycle             read of word A                 write of word B            deselected
+               :                            :                          :
+ CLK     ______/~~~~~~~~~~~~\_______________/~~~~~~~~~~~\______________/~~~~~~~~~~\_____
+ CS       ==X=========1================X==========1==============X=========0=========
+ WE       ==X=========0================X==========1==============X===================
+ A        ==X=========A================X==========B==============X===================
+ D        =============================X==========DB=============X===================
+ Q        ==== previous ====X===== word A ==================================== word A ==
+               |<- t_access ->|
+               :  <= 4.0 ns   :
+  inside  PREB  ~~\__/~~~~~~~~\____        (precharge off during the access, on again inside the cycle)
+          RWL   ___/~~~~\_______           (replica word lines first)
+          WL    _____/~~~~\_____           (data word line a lead later, ended by the trip)
+          ISOB  _________/~~~~~~~~\___     (isolation closes at the replica's trip: the freeze)
+          SAE   __________/~~~~\______     (sense-enable one gate later)
+```
+
+- Inputs: the benches change CS, WE, A and D 2.5 ns before and after CLK's rising edge (setup and
+  hold of 2.5 ns each, benches/gen_march.py). The input registers' own setup and hold times are
+  not characterised.
+- A read: CLK's edge starts the access latch; the precharge turns off, the replica word lines
+  rise, the data word line follows a fixed lead later; the replica's trip closes the isolation
+  (the freeze) and fires sense-enable; the out latch takes the datum; the word lines end, the
+  precharge restores the bitlines, and the sense nodes are restored through the isolation before
+  the next edge. Events at tt and ss_cold, in ps after CLK: doc/read_loop.md.
+- A write: the same access latch, the write driver on WEN, the word line pulse at code 7 (the
+  longest, whatever TRIM holds); Q does not change (row q_unchanged_on_writes).
+- Cycle: 5.0 ns (200 MHz). Every corner writes and reads the checkerboard and its inverse over all
+  16 rows at 200 MHz (row checkerboard_200mhz, section 5), and the bitlines are back within 2 mV
+  of VDD at the next edge (row bl_restored). A shorter cycle is not characterised.
+- Power-up: the supply ramps from 0 with CLK low; the first cycle after the ramp may be a write
+  or a read (row power_up: two words written and read back in the first four cycles).
+
+## 4. The self-timed read and the trim
+
+The read is timed by the replica column (doc/read_loop.md has every event and the equation).
+The replica word lines rise first and the data word line a fixed lead later; n = 8 - code
+replica cells discharge the replica bitline RBL; its trip (TRIP = INV(RBL)) closes the sense
+amplifiers' isolation two gates later, which freezes the bitline differential, fires
+sense-enable and ends the word lines. The lead cancels most of the fixed delay from the trip to
+the freeze, so the differential at the freeze is about
+
+    dV_BL = (C_RBL / C_BL) . dV_trip / n + S . (t_freeze - t_lead) = K / n + F
+
+where S is the data bitline's slope (the cell's read current over C_BL), t_freeze the gates from
+the trip to the isolation and t_lead the data word line's delay behind the replica's; the
+replica term K / n dominates (F 5-43 mV, doc/read_loop.md). Fewer cells (a higher code) give a larger
+differential and a later, slower read; the trim picks the fastest code that reads without error,
+plus one code of guard. The sense amplifier's nodes follow the bitlines through the isolation
+with a lag, so the latch resolves SO - SOB, 100-190 mV less than |BL - BLB| at the freeze.
+
+The model (model/) predicts the differential and a read-failure probability for each code from
+block simulations at the corner (section 7); the controller's bench uses those predictions in
+place of the macro, and the code it picks at each corner is the code every transistor bench runs
+(trim/codes.sp).
+
+## 5. Characteristics
+
+RESULTS
+
+## 6. The tester's trim procedure
+
+The code is found on the tester with the trim-search controller, `trim_search`
+(rtl/trim_search.sv, synthesisable SystemVerilog; sky130hd through the stock OpenROAD flow,
+`make flow`), placed in the SoC beside the macro behind a test multiplexer on the macro's inputs.
+
+### Controller ports
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clock, 200 MHz during the search |
+| rst_n | in | active low; takes effect at once, released on clk through a two-flip-flop synchroniser |
+| start | in | a level or a pulse of at least one clk cycle, with no timing to clk (two-flip-flop synchroniser); a search begins on its first rising edge; start while busy, or held high after done, starts nothing more |
+| clk_en | out | high during a search: the enable of the SoC's clock gate in front of the macro's CLK (a free-running CLK also serves: the macro does nothing on cycles with CS low) |
+| cs, we, a[3:0], d[15:0], trim[2:0] | out | to the macro's CS, WE, A3..A0, D15..D0 and TRIM2..TRIM0, each straight from a flip-flop |
+| q[15:0] | in | the macro's Q15..Q0, taken straight into flip-flops and compared in the next cycle |
+| code[2:0] | out | the result: changes only when done rises, held until the next result |
+| done | out | high from the end of a search until the next start or reset |
+| fail | out | 1 when no code passes, or only code 7 passes (no code of guard is left); code is then 7 |
+
+After reset: clk_en, cs, we, a, d, done and fail 0; code and trim 7 (the slowest, safest code).
+After done, trim equals code. The controller's outputs to the macro leave it 0.5 ns of setup
+and 0.3 ns of hold at 200 MHz, over the macro's own input setup and hold (section 3, bench
+dff_timing); Q is taken 4.0 ns after the edge at the latest (flow/constraint.sdc).
+
+### The search
+
+At each code from 0 (the fastest) upward, an at-speed march of 68 cycles at 200 MHz: write the
+checkerboard to words 0-15 (0xAAAA on even words, 0x5555 on odd), read it back, write the
+inverse, read it back (64 accesses), three cycles for the last read's compare, one to decide.
+Every read is compared with what was written. The first code with no error, plus one code of
+guard, is the result; if no code passes, or only code 7 does, the result is code 7 with fail.
+A search takes 2 + 68 x (codes tried) cycles from the edge that takes start: 3.6 us at most.
+
+### The procedure
+
+1. Power the die at VDD = 1.62 V and bring it to 85 C. Run CLK at 200 MHz (5.0 ns).
+2. Hold rst_n low for at least two CLK cycles, then release it. Check done = 0, fail = 0,
+   code = 7.
+3. Raise start (keep it high, or pulse it for one cycle or more). Wait for done: at most 730
+   cycles (3.6 us); a done that never comes is a failed die.
+4. Read code[2:0] and fail. fail = 1: no code reads the march without error with one code of
+   guard left; reject the die (or bin it to a slower grade tested at code 7).
+5. Bring the die to -40 C, still at 1.62 V, and repeat steps 2 to 4.
+6. Keep the larger of the two codes. Blow it into the SoC's fuses, or write it to the register
+   that drives TRIM2..TRIM0 from power-up; the macro reads TRIM statically, and a die keeps one
+   code over supply and temperature.
+7. Run the production march at the kept code at both temperature ends and at 1.98 V.
+
+Why both temperatures: the bitlines' differential at the freeze is smallest hot at 1.62 V, where
+the first procedure trimmed (design review R8); the sense nodes' share of it is smallest cold.
+At sf, 1.62 V, -40 C, four of twenty mismatch seeds misread at code 1 (the code that a trim at
+85 C gives that die), and all twenty read right at code 2 (doc/failures.md item 27).
+
+## 7. The read-failure model
+
+model/ predicts, at each corner and trim code, the bitline differential at the freeze, the
+sense nodes' share of it, the worst of twenty mismatch seeds and a read's failure probability. It
+reads like its equations (model/read.py): the data bitline falls at the cell's read current
+over its capacitance, C_b dV_b/dt = -I_cell(V_b, t) - G (V_b - V_s), and the sense node follows
+through the isolation's conductance G, C_s dV_s/dt = G (V_b - V_s), until the freeze; the other
+bitline and its sense node follow their couplings; the replica's n = 8 - code cells discharge
+C_RBL to the trip, t_RBL(n) = C_RBL (V0 - V_trip) / (n I_rep), which sets the freeze through the
+control's gates; a read fails when the sense nodes' differential is below the amplifier's offset:
+
+    p_fail = Phi(-dV_SA / sqrt(sigma_SA^2 + sigma_os^2))
+
+with sigma_SA from the cell's and the replica's current spreads. Every parameter comes from a
+block simulation at the same corner in the same run (model/blocks.py): C_BL, C_RBL and the sense
+node's share from 10 uA discharges of the extracted column pair; the cell's and the replica
+cell's current against bitline and word-line voltage and the isolation's conductance (DC, leaf
+schematics); the word lines' and the replica bitline's timing with the loop held open (the
+periphery with colpair as its load); the gates from RBL to the isolation (the control alone,
+driven by each code's replica bitline); the cells' spread (24 bit cells and 24 replica cells,
+one fixed seed) and the offset (12 sense amplifiers, one fixed seed). No parameter is taken from
+the read slice that the model is compared with; bench `model` then simulates that slice at the
+corner's code and prints dv_error_mv, the predicted minus the simulated |BL - BLB| at the
+freeze (row model_agreement, within 15 mV).
+
+`python3 -m model --predict-only --table FILE` writes each code's table for the controller's
+bench (rtl/tb/torsa_model.sv): a read there fails when the code fails design review R7's rule
+(worst-of-twenty differential below 115 mV or failure probability above 1e-9) or when the sense
+nodes' differential, with that cell's drawn spread, is below its column's drawn offset; one die
+is drawn from a fixed seed.
+
+MODELTABLE
+
+## 8. Plots
+
+PLOTS
