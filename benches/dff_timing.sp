@@ -9,7 +9,8 @@
 * back to the old datum after the edge for which Q still takes the new datum within that 10%.
 * Both by bisection to 1 ps, for each direction of the datum. Printed, the larger of the two
 * directions: setup_ps and hold_ps of A, CS and WE, d_setup_ps and d_hold_ps of D (a negative
-* hold means the input may change before the edge), clk_to_q_ps (the address register, D settled).
+* time means the input may change on the other side of the edge), input_setup_ps and input_hold_ps
+* (the larger of the two registers'), clk_to_q_ps (the address register, D settled).
 * Times are from half-supply crossings.
 .param tclk = 3n
 .param ta = 2n tb = 10n
@@ -173,6 +174,10 @@ if errors = 0
   let d_hold_ps = d_hold * 1e12
   echo "d_setup_ps = $&d_setup_ps"
   echo "d_hold_ps = $&d_hold_ps"
+  let in_setup = max(setup_ps, d_setup_ps)
+  let in_hold = max(hold_ps, d_hold_ps)
+  echo "input_setup_ps = $&in_setup"
+  echo "input_hold_ps = $&in_hold"
 end
 .endc
 .end

@@ -74,12 +74,14 @@ XR1C12 VDD VDD WL1 VDD 0 bitcell
 XR1C13 VDD VDD WL1 VDD 0 bitcell
 XR1C14 VDD VDD WL1 VDD 0 bitcell
 XR1C15 VDD VDD WL1 VDD 0 bitcell
-* the macro's other loads: 16 more precharge blocks on PREB (3.42 um of pfet gate each),
-* 16 more sense amplifiers on ISOB (2 x 2.0 um pfet) and SAE (3.0 um nfet foot), each
-* as one device of the same gate area, plus the wire estimates of torsa
-XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=54.72 l=0.15 ad=0 as=0 pd=0 ps=0
-XLISO VDD ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=64.0 l=0.15 ad=0 as=0 pd=0 ps=0
-XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=48.0 l=0.15 ad=0 as=0 pd=0 ps=0
+* the macro's other loads: the 15 columns beyond colpair's two (data and replica): 15 precharge
+* blocks on PREB (3.42 um of pfet gate each), 15 sense amplifiers on ISOB (2 x 2.0 um pfet) and
+* on SAE (3.0 um nfet foot, and the out latch's 0.84 / 0.42 um SAE inverter), each kind as one
+* device of the same gate area, plus the wire estimates of torsa
+XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=51.3 l=0.15 ad=0 as=0 pd=0 ps=0
+XLISO VDD ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=51.3 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0
 CWPREB PREB 0 8f
 CWISOB ISOB 0 8f
 CWSAE SAE 0 8f

@@ -8,7 +8,7 @@ figure at each locked corner (for a mismatch row the worst of its samples at tha
 the sigma where the row judges one), met or not, and the netlist it came from: "extracted
 colpair" where the row's bench holds the column pair (the configuration gives colpair a layout,
 so signoff simulates its extraction there, the rest as schematic; signoff's own label,
-"schematic", names the blocks that are not drawn), else the label signoff gives. A row the run
+"schematic", names the blocks that are not drawn), else the label signoff gives; the command benches say their own source (model, logic, flow). A row the run
 did not measure prints "not measured". The output is pasted into README.md, which names the run.
 """
 import csv
@@ -18,6 +18,9 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
+# command benches: where their figures come from, in the table's words
+SOURCES = {"model": "model, against extracted colpair", "trim": "model",
+           "trim_rtl": "logic, Icarus", "trim_flow": "flow, OpenROAD sky130hd"}
 
 
 def rows_of(config: Path) -> list:
@@ -38,6 +41,8 @@ def drawn_benches(config: Path) -> set:
     root = config.parent.parent
     found = set()
     for bench in data.get("bench", []):
+        if "deck" not in bench:
+            continue
         text = (root / bench["deck"]).read_text()
         for inc in re.findall(r"^\.include\s+\$ROOT/(benches/\S+)", text, re.M):
             text += (root / inc).read_text()
@@ -76,7 +81,10 @@ def main(values_csv: str, config: str) -> int:
             ok &= (lo is None or worst >= lo) and (hi is None or worst <= hi)
         state = "not measured" if not got else ("met" if ok else ("missed (stretch)" if row.get("stretch") else "missed"))
         if got:
-            if row.get("figure", "").split(".")[0] in drawn:
+            bench = row.get("figure", "").split(".")[0]
+            if bench in SOURCES:
+                nets = {SOURCES[bench]}
+            elif bench in drawn:
                 nets = {"extracted colpair" if n == "schematic" else n for n in nets}
             state += " (" + ", ".join(sorted(nets)) + ")"
         print(f"| {row['name']} | {limit} {unit} | " + " | ".join(cells) + f" | {state} |")

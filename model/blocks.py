@@ -228,10 +228,10 @@ Vdd VDD 0 {{vdd}}
         pwl = " ".join(f"{a:.5e} {b:.5f}" for a, b in zip(t, r))
         deck += f"""VR{k} R{k} 0 PWL({pwl})
 XC{k} 0 0 0 R{k} P{k} W{k} RW{k} I{k} S{k} WN{k} VDD 0 control
-* ISOB's load as in the read slice: its 16 more sense amplifiers' isolation pfets (64 um) and
+* ISOB's load as in the read slice: the other 15 sense amplifiers' isolation pfets (60 um) and
 * colpair's two (data and dummy, 2 x 2.0 um each), the 8 fF wire estimate, colpair's own wire
 * in the netlist ({cw * 1e15:.2f} fF)
-XL{k} VDD I{k} VDD VDD sky130_fd_pr__pfet_01v8 w=72.0 l=0.15 ad=0 as=0 pd=0 ps=0
+XL{k} VDD I{k} VDD VDD sky130_fd_pr__pfet_01v8 w=68.0 l=0.15 ad=0 as=0 pd=0 ps=0
 CL{k} I{k} 0 {8e-15 + cw:.4e}
 """
     tstop = waves[0]["t"][-1]

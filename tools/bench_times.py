@@ -4,8 +4,9 @@
     python3 tools/bench_times.py [build/signoff/torsa/spec]
 
 signoff writes each run's deck (run.sp) before ngspice starts and its log (run.log, and
-post.log where a post script ran) as it ends; a run's wall time is taken as the last of
-those files' modification times less run.sp's. One line a bench: its runs, the sum and the
+post.log where a post script ran) as it ends; for a command bench, command.log.cmd before
+the command starts and command.log as it ends. A run's wall time is taken as the last of
+the end files' modification times less the start file's. One line a bench: its runs, the sum and the
 longest, in seconds. It records; it judges nothing. A folder with no runs fails.
 """
 import sys
@@ -22,8 +23,9 @@ def main(spec_dir: str = "build/signoff/torsa/spec") -> int:
     for bench in benches:
         times = []
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
-            deck = run / "run.sp"
-            ends = [f.stat().st_mtime for f in (run / "run.log", run / "post.log") if f.is_file()]
+            deck = run / "run.sp" if (run / "run.sp").is_file() else run / "command.log.cmd"
+            ends = [f.stat().st_mtime for f in (run / "run.log", run / "post.log", run / "command.log")
+                    if f.is_file()]
             if deck.is_file() and ends:
                 times.append((max(ends) - deck.stat().st_mtime, run.name))
         if not times:

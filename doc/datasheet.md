@@ -92,9 +92,10 @@ control, ~60 fF).
           SAE   __________/~~~~\______     (sense-enable one gate later)
 ```
 
-- Inputs: the benches change CS, WE, A and D 2.5 ns before and after CLK's rising edge (setup and
-  hold of 2.5 ns each, benches/gen_march.py). The input registers' own setup and hold times are
-  not characterised.
+- Inputs: setup of A, CS and WE at most 101 ps and hold at most 112 ps; D may arrive up to 83 ps
+  after the edge and must hold 290 ps (its registers are clocked through the clock gate); all at
+  ss_cold, the worst corner (section 5, bench dff_timing). The march changes the inputs 2.5 ns
+  from the edge.
 - A read: CLK's edge starts the access latch; the precharge turns off, the replica word lines
   rise, the data word line follows a fixed lead later; the replica's trip closes the isolation
   (the freeze) and fires sense-enable; the out latch takes the datum; the word lines end, the
@@ -133,7 +134,76 @@ place of the macro, and the code it picks at each corner is the code every trans
 
 ## 5. Characteristics
 
-RESULTS
+Run: `.ci/run` on a clean clone of commit e216022 with the specification's lock beside it
+(`signoff run signoff/torsa.toml`, every bench at the five locked corners, trim code 1 at each
+from trim/codes.sp), unless a line names another. Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
+ff_hot 1.98 V 85 C; sf_hot and fs_hot 1.62 V 85 C. Source: **xc** extracted colpair, **sch**
+schematic, **mod** model.
+
+### Read path
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | limit | bench, source |
+|---|---|---|---|---|---|---|---|
+| access time, CLK to Q (ns), slowest bit of the march | 2.08 | 3.15 | 1.60 | 2.58 | 2.57 | <= 4.0 | march, xc |
+| cycle: checkerboard and inverse at 200 MHz (bits right of 512) | 512 | 512 | 512 | 512 | 512 | 512 | march, xc |
+| power-up: words written and read in the first four cycles (bits of 32) | 32 | 32 | 32 | 32 | 32 | 32 | march, xc |
+| bitline differential at the freeze, nominal (mV) | 255 | 267 | 270 | 227 | 215 | | read, xc |
+| bitline differential, worst of twenty seeds (mV) | 241 | 130 | 251 | 206 | 191 | >= 100 | read, xc |
+| sense nodes' differential at the freeze, nominal (mV) | 117 | 94 | 137 | 98 | 131 | | read, xc |
+| sense nodes' differential, worst of twenty seeds (mV) | 105 | 17 | 122 | 81 | 111 | | read, xc |
+| reads right, twenty seeds x 2 reads | 40 | 40 | 40 | 40 | 40 | 40 | read, xc |
+| sense amplifier offset sigma, twenty seeds (mV) | 10.1 | 9.5 | 10.6 | 10.0 | 10.3 | <= 20 | offset, sch |
+| bitlines below VDD at the next edge (mV) | 0.2 | 1.9 | 0.1 | 0.4 | 0.5 | <= 50 | read, xc |
+| C_RBL / C_BL | 1.058 | 1.054 | 1.069 | 1.057 | 1.065 | 0.9-1.1 | cratio, xc |
+| differential's change, code 1 to 2 (%) | 20.4 | 13.3 | 16.3 | 18.9 | 14.5 | >= 10 | trim_step, xc |
+| far column's differential (mV); word line 0.6-1.4 ps later there | 394 | 401 | 425 | 350 | 347 | >= 100 | read_far, sch column on a metal1 strap |
+| model: predicted differential (mV) | 274 | 272 | 285 | 240 | 225 | | model, mod |
+| model minus transistors (mV) | +19.0 | +5.5 | +14.8 | +13.6 | +10.3 | -15 to 15 | model, mod against xc |
+| model: read-failure probability at code 1 | 5e-45 | 2e-29 | 2e-56 | 2e-32 | 3e-49 | <= 1e-9 | model, mod |
+
+The worst seed at ss_cold keeps 130 mV on the bitlines but only 17 mV on the sense nodes, and
+reads right. The model misses its agreement row at tt (+19.0 mV, signoff/pending, four recorded
+attempts); it overpredicts at every corner.
+
+### Cell, energy, leakage
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | limit | bench, source |
+|---|---|---|---|---|---|---|---|
+| read static noise margin (mV) | 498 | 461 | 501 | 409 | 485 | >= 150 | snm, sch |
+| read energy per access, march average (pJ) | 6.72 | 5.22 | 8.75 | 5.39 | 5.58 | <= 3.0 at tt | march, xc |
+| standby leakage per bit, clock stopped, deselected (nA) | 0.97 | 1.46 | 15.35 | 1.51 | 4.68 | <= 2 at ff_hot (stretch) | march, xc |
+
+Read energy misses its row: 6.72 pJ at tt against 3.0, after three recorded attempts (7.67, 6.92,
+6.72 pJ; doc/failures.md item 23). The split by block is in section 8. Leakage misses the
+stretch row at ff_hot, which gates nothing.
+
+### Inputs
+
+| figure (ps, against CLK at the pin) | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, source |
+|---|---|---|---|---|---|---|
+| setup, A, CS, WE | 39 | 101 | 19 | 38 | 79 | dff_timing, sch |
+| hold, A, CS, WE | 61 | 112 | 38 | 75 | 75 | dff_timing, sch |
+| setup, D (negative: may come after the edge) | -97 | -96 | -85 | -137 | -83 | dff_timing, sch |
+| hold, D (its registers are clocked through the clock gate) | 177 | 290 | 128 | 221 | 213 | dff_timing, sch |
+| clock to Q of an input register | 185 | 289 | 136 | 233 | 233 | dff_timing, sch |
+
+Run: `signoff sim signoff/torsa.toml dff_timing --corner tt,ss_cold,ff_hot,sf_hot,fs_hot
+--samples 0` on this tree (rows input_setup, at most 500 ps, and input_hold, at most 300 ps:
+the budgets of the controller's flow). Setup: the latest change for which Q takes the datum no
+more than 10% later than with the input settled 1 ns early; hold: the earliest change after the
+edge for which it still does.
+
+### Trim-search controller
+
+| figure | value | limit | bench, source |
+|---|---|---|---|
+| code on the model, every locked corner | 1 (trim/codes.sp: 1) | difference 0 | trim, mod + Icarus |
+| self-checking bench: failed checks of 74 | 0 | 0 | trim_rtl, Icarus |
+| reset test: outputs x or z | 0 | 0 | trim_rtl, Icarus |
+| setup slack, routed, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C), 5% derate (ns) | 0.178 | >= 0 | trim_flow, OpenROAD |
+| hold slack, likewise (ns) | 0.100 | >= 0 | trim_flow, OpenROAD |
+| detailed-route violations and unrouted nets | 0 | 0 | trim_flow, OpenROAD |
+| standard cells and their area, sky130hd (the flow's stdcell count and area) | 340, 3323 um2 | | trim_flow, its 6_report.json |
 
 ## 6. The tester's trim procedure
 
@@ -220,8 +290,32 @@ bench (rtl/tb/torsa_model.sv): a read there fails when the code fails design rev
 nodes' differential, with that cell's drawn spread, is below its column's drawn offset; one die
 is drawn from a fixed seed.
 
-MODELTABLE
+Per code at each corner (bench model of the run in section 5): the predicted differential
+against the transistors' sweep is in section 8 (dv_code.png); the read-failure probability per
+code in p_fail.png. At code 0 the model gives the sense nodes 74-121 mV (ss_cold to ff_hot) against an offset sigma of 8.2-8.8 mV
+(the model's own twelve-amplifier draw, against 9.5-10.6 mV from the offset bench's twenty
+seeds), so code 0 passes the search at every locked corner and the controller returns code 1.
 
 ## 8. Plots
 
-PLOTS
+Made by doc/plots.py (`make plots`) from the run named in section 5, trim/sweep.md and
+doc/energy_split.csv; the layout plot by layout/plot_colpair.py.
+
+![differential against code](dv_code.png)
+
+|BL - BLB| at the freeze against the trim code at each corner: transistors (solid; `make
+trim-sweep`, read slice, nominal runs, trim/sweep.md) and the model (dashed; bench model of the
+run in section 5).
+
+![failure probability per code](p_fail.png)
+
+The model's read-failure probability of one read at each code and corner (bench model).
+
+![read energy split](energy_split.png)
+
+Read energy per block at tt (`make energy`: the march at tt, split by block supply).
+
+![column pair layout](colpair.png)
+
+The drawn column pair (layout/colpair.py): data column 0 and the replica column with their
+periphery.

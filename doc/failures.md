@@ -160,3 +160,12 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     differential is smallest hot but the sense nodes' is smallest cold; a trim at 85 C alone
     (design review R8's first procedure) would leave such dies at code 1. The circuit is not
     changed: a wider isolation loads the bitline and the sense node more (item 26's trade).
+28. **The read slice's macro loads.** benches/read_slice.inc put "16 more" precharge blocks on
+    PREB and sense amplifiers on ISOB beside colpair's two (data and replica column), 18 where
+    the macro has 17, and left the 15 other out latches' SAE inverters off SAE (found while
+    building the model's freeze block, which copied the slice's ISOB load). A heavier ISOB closes
+    the isolation later and flatters the differential. Fix: the 15 other columns' loads (PREB
+    51.3 um, ISOB 60 um of pfet gate; SAE 51.3 um of nfet and 12.6 um of pfet gate), and the
+    model's freeze block at the macro's 68 um. The read bench's nominal differential fell by 2-5 mV
+    (tt 255.3 to 251.3 mV; `signoff sim signoff/torsa.toml read model --corner
+    tt,ss_cold,ff_hot,sf_hot,fs_hot --samples 0`); the model's error at tt stayed +19.0 mV.
