@@ -23,6 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: march
 
+# signoff sim exits 1 when a row misses: read_energy does (signoff/pending)
 march:
 	signoff sim signoff/torsa.toml march --corner tt
 
@@ -50,7 +51,8 @@ pending:
 trim-sweep:
 	$(PYTHON) trim/sweep.py --corners tt ss_cold ff_hot sf_hot fs_hot
 
-# signoff sim exits 1 on the missed read_energy row itself; energy.py fails on a run with no output
+# the march's missed read_energy row (exit 1) does not stop the split; a run that cannot go
+# (exit 2) does, and energy.py fails on a run with no output
 energy:
 	signoff sim signoff/torsa.toml march --corner tt; rc=$$?; [ $$rc -le 1 ] || exit $$rc
 	$(PYTHON) tools/energy.py --csv doc/energy_split.csv

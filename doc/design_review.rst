@@ -65,7 +65,7 @@ Design review of the architecture (R1-R10)
      - Simulation time: the whole-macro march is 15-30 min a corner; CI at 60-80 min against 30
      - medium
      - the power-up check opens the march; the read slice is pruned to the read path; the march's supply ramp and idle cycles are shortened
-     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py). .ci/run on a clean clone of 30a2f30: 11.8 min on 8 cores; CPU in the benches ~80 min (march 3095 s for five corners, read 1481 s for 105 runs, trim_step 85 s, offset 95 s, colpair's read 64 s), from ~107 min before the march was shortened
+     - .ci/run prints its wall time; `make signoff` prints each configuration's and each bench's time (tools/bench_times.py). .ci/run on a clean clone of f92f790 (every part of the specification built, four planted faults): 24.0 min on 8 cores; CPU in the benches ~114 min (march 2841 s, read 1226 s, model 1048 s, trim 1030 s), and 543 s of wall time for the faults' reruns; on 30a2f30, before the model, the controller and its flow: 11.8 min
    * - R10
      - Leakage per bit ~7-10 nA at ff_hot against the 2 nA stretch row
      - low

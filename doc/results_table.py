@@ -19,7 +19,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 # command benches: where their figures come from, in the table's words
-SOURCES = {"model": "model, against extracted colpair", "trim": "model",
+SOURCES = {"model": "model, block simulations on extracted colpair", "trim": "model",
            "trim_rtl": "logic, Icarus", "trim_flow": "flow, OpenROAD sky130hd"}
 
 

@@ -23,20 +23,20 @@ is model/.
 Every row of the locked limits (signoff/torsa.limits.toml) and the project's own rows
 (signoff/torsa.toml), each corner's figure. The figures come from the whole sign-off,
 `signoff run signoff/torsa.toml`, as `make test` ran it inside `.ci/run` on a clean clone of
-commit 30a2f30 (every bench at the five locked corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C,
-ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V 85 C, all at trim code 1 from trim/codes.sp);
-later commits change documents only (.ci/run on a clean clone of 3d99e38 gave the same values.csv, 11.1 min). The table was typed out by `python3 doc/results_table.py
-build/signoff/torsa/spec/values.csv signoff/torsa.toml`. A mismatch row shows the worst of its
-twenty seeds at each corner (the sigma, for sense_offset_sigma).
+commit f92f790 with the specification's lock beside it (every bench at the five locked corners:
+tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V 85 C, all at
+trim code 1 from trim/codes.sp, which the controller's search on the model wrote). The table
+was typed out by `python3 doc/results_table.py build/signoff/torsa/spec/values.csv
+signoff/torsa.toml`. A mismatch row shows the worst of its twenty seeds at each corner (the
+sigma, for sense_offset_sigma). doc/datasheet.md, section 5, has the same run's other figures.
 
 Which netlist: "extracted colpair" marks the rows whose bench holds the column pair (march, read,
-trim_step, cratio): they simulate colpair's C-only extraction from the drawn layout
-(layout/colpair.py, Magic, netgen-matched) with every other block as schematic. "schematic"
-marks the benches of leaf blocks alone (offset: sense amplifier and out latch; snm: bit cell).
-Benches: march (whole macro) for function_typical, checkerboard_200mhz, power_up, read_access,
-read_energy, leakage, q_unchanged_on_writes and no_missed_toggles; read (read slice) for
-bitline_differential, read_slice_function, read_slice_mismatch and bl_restored; trim_step for
-trim_step; offset for sense_offset_sigma; snm for read_snm; cratio for replica_load_match.
+read_far, trim_step, cratio): they simulate colpair's C-only extraction from the drawn layout
+(layout/colpair.py, Magic, netgen-matched) with every other block as schematic; read_far's far
+column is the schematic column. "schematic" marks the benches of leaf blocks alone (offset:
+sense amplifier and out latch; snm: bit cell; dff_timing: input registers and clock gate).
+"model" rows come from the Python model (model/), whose block simulations use the extracted
+colpair; "logic" from Icarus; "flow" from the OpenROAD run of the controller.
 signoff/colpair.toml, in the same run: Magic DRC and KLayout DRC clean, LVS match, extraction,
 planted layout fault caught; its locked row stays open on a 'tool:' reason (below).
 
@@ -46,43 +46,47 @@ planted layout fault caught; its locked row stays open on a 'tool:' reason (belo
 | checkerboard_200mhz | = 512 bits | 512 | 512 | 512 | 512 | 512 | met (extracted colpair) |
 | power_up | = 32 bits | 32 | 32 | 32 | 32 | 32 | met (extracted colpair) |
 | read_access | <= 4 ns | 2.08 | 3.155 | 1.601 | 2.582 | 2.568 | met (extracted colpair) |
-| bitline_differential | >= 100 mV | 241.4 | 129.8 | 250.9 | 206.2 | 190.9 | met (extracted colpair) |
+| bitline_differential | >= 100 mV | 237.9 | 124.6 | 247.2 | 202.6 | 189.1 | met (extracted colpair) |
 | sense_offset_sigma | <= 20 mV | 10.14 | 9.524 | 10.62 | 10 | 10.29 | met (schematic) |
 | read_snm | >= 150 mV | 497.9 | 460.7 | 500.8 | 408.7 | 484.6 | met (schematic) |
 | read_energy | <= 3 pJ | 6.718 |  |  |  |  | missed (extracted colpair) |
 | leakage | <= 2 nA |  |  | 15.35 |  |  | missed (stretch) (extracted colpair) |
-| model_agreement | -15 to 15 mV |  |  |  |  |  | not measured |
-| trim_code | <= 0 codes |  |  |  |  |  | not measured |
-| trim_bench | <= 0  |  |  |  |  |  | not measured |
-| trim_reset | <= 0  |  |  |  |  |  | not measured |
-| trim_setup_slack | >= 0 ns |  |  |  |  |  | not measured |
-| trim_hold_slack | >= 0 ns |  |  |  |  |  | not measured |
-| trim_routed | <= 0 violations |  |  |  |  |  | not measured |
+| model_agreement | -15 to 15 mV | 18.97 | 5.935 | 13.92 | 13.19 | 10.39 | missed (model, block simulations on extracted colpair) |
+| trim_code | <= 0 codes | 0 | 0 | 0 | 0 | 0 | met (model) |
+| trim_bench | <= 0  | 0 |  |  |  |  | met (logic, Icarus) |
+| trim_reset | <= 0  | 0 |  |  |  |  | met (logic, Icarus) |
+| trim_setup_slack | >= 0 ns | 0.1783 |  |  |  |  | met (flow, OpenROAD sky130hd) |
+| trim_hold_slack | >= 0 ns | 0.0998 |  |  |  |  | met (flow, OpenROAD sky130hd) |
+| trim_routed | <= 0 violations | 0 |  |  |  |  | met (flow, OpenROAD sky130hd) |
 | read_slice_function | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (extracted colpair) |
-| bl_restored | <= 50 mV | 0.224 | 1.934 | 0.147 | 0.392 | 0.48 | met (extracted colpair) |
+| bl_restored | <= 50 mV | 0.224 | 1.952 | 0.147 | 0.392 | 0.48 | met (extracted colpair) |
 | q_unchanged_on_writes | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (extracted colpair) |
 | no_missed_toggles | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (extracted colpair) |
 | replica_load_match | 0.9 to 1.1 ratio | 1.058 | 1.054 | 1.069 | 1.057 | 1.065 | met (extracted colpair) |
-| trim_step | >= 10 % | 20.45 | 13.27 | 16.33 | 18.9 | 14.53 | met (extracted colpair) |
+| trim_step | >= 10 % | 20.8 | 13.5 | 16.58 | 18.99 | 14.58 | met (extracted colpair) |
 | read_slice_mismatch | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (extracted colpair) |
+| far_column_differential | >= 100 mV | 386.5 | 393.2 | 420 | 343.4 | 342.2 | met (extracted colpair) |
+| model_read_failure | <= 1e-09 probability | 4.349e-44 | 8.666e-29 | 4.104e-55 | 1.285e-31 | 1.55e-48 | met (model, block simulations on extracted colpair) |
+| input_setup | <= 500 ps | 39.06 | 101.3 | 18.55 | 37.6 | 78.61 | met (schematic) |
+| input_hold | <= 300 ps | 176.8 | 289.6 | 127.7 | 221.4 | 213.4 | met (schematic) |
 
-That run ended SIGNOFF OPEN for both configurations; .ci/run took 11.8 min on 8 cores (set-up 16 s,
-colpair.toml 17 s, torsa.toml 673 s). The benches' CPU time was ~80 min: march 3095 s (five
-corners in parallel, ~11 min each), read 1481 s (105 runs), trim_step 85 s, offset 95 s (100
-runs), colpair's read 64 s, cratio and snm 11 s. Its one planted circuit fault and its planted
-layout fault were caught.
+That run ended SIGNOFF OPEN for both configurations; .ci/run took 24.0 min on 8 cores (set-up
+15 s, colpair.toml 16 s, torsa.toml 1407 s, of which the planted faults 543 s). Benches' CPU
+time: march 2841 s (five corners in parallel, ~10 min each), read 1226 s (105 runs), model
+1048 s and trim 1030 s (five corners, ~3.5 min each), dff_timing 174 s, trim_step 132 s, offset
+106 s (100 runs), trim_flow 106 s, read_far 85 s, colpair's read 60 s, cratio and snm 13 s. All
+four planted faults were caught: sa_pair_short (sense_offset_sigma), lead_load_wide
+(model_read_failure), trim_no_guard (trim_bench) and, in colpair.toml, colpair_bitline_via (LVS).
 
-Where a row is missed or not measured it stands in signoff/pending with its reason and best
-figure; the run prints that list. The stretch row (leakage) gates nothing. read_energy is missed
-after three recorded attempts (7.67, 6.92 and 6.72 pJ): the split by block (`make energy`) and
-what is left are in doc/failures.md item 23. The trim code now sets the differential: from code 1
-to code 2 it grows by 13-20% at every corner (row trim_step); `make trim-sweep` gives every
-code's figure (trim/sweep.md), and `make crossings` the shortest benches at the crossings of
-supply, temperature, process and passives (doc/crossings.md).
-
-Other figures (printed, no row), same run: the first pulse of word line 5, a write at code 7
-(`wl_pulse_ns`, bench march): 0.73 ns at tt, 0.97 ns at ss_cold, 0.59 ns at ff_hot, 0.91 ns at
-sf_hot, 0.97 ns at fs_hot.
+Where a row is missed it stands in signoff/pending with its reason and best figure; the run
+prints that list. read_energy is missed after three recorded attempts (7.67, 6.92 and 6.72 pJ;
+the split by block, `make energy`, in doc/failures.md item 23 and doc/energy_split.png).
+model_agreement is missed at tt only (+19.0 mV against 15) after four recorded attempts; the
+model overpredicts at every corner (signoff/pending). The stretch row (leakage) gates nothing.
+`make trim-sweep` gives every code's transistor figure (trim/sweep.md), and `make crossings`
+the shortest benches at the crossings of supply, temperature, process and passives
+(doc/crossings.md); twenty seeds at seven crossings found misreads at sf, 1.62 V, -40 C at
+code 1, mended in the tester's procedure (doc/failures.md item 27).
 
 ## Sign-off: `signoff`
 
@@ -102,7 +106,7 @@ locked bitline_differential row of torsa.toml, on the same extraction, stands in
 
 ## Two commands on a fresh machine
 
-    make          # the whole-macro march at typical, printing its figures (~9 min)
+    make          # the whole-macro march at typical, printing its figures (~10 min; exits 1, as read_energy misses its row)
     make test     # Python tests, the column pair's GDS, `signoff run` on every configuration in signoff/, then signoff/pending
 
 `.ci/run` installs what these use (make and python3-venv from Debian where missing; numpy,

@@ -134,7 +134,7 @@ place of the macro, and the code it picks at each corner is the code every trans
 
 ## 5. Characteristics
 
-Run: `.ci/run` on a clean clone of commit e216022 with the specification's lock beside it
+Run: `.ci/run` on a clean clone of commit f92f790 with the specification's lock beside it
 (`signoff run signoff/torsa.toml`, every bench at the five locked corners, trim code 1 at each
 from trim/codes.sp), unless a line names another. Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
 ff_hot 1.98 V 85 C; sf_hot and fs_hot 1.62 V 85 C. Source: **xc** extracted colpair, **sch**
@@ -147,21 +147,21 @@ schematic, **mod** model.
 | access time, CLK to Q (ns), slowest bit of the march | 2.08 | 3.15 | 1.60 | 2.58 | 2.57 | <= 4.0 | march, xc |
 | cycle: checkerboard and inverse at 200 MHz (bits right of 512) | 512 | 512 | 512 | 512 | 512 | 512 | march, xc |
 | power-up: words written and read in the first four cycles (bits of 32) | 32 | 32 | 32 | 32 | 32 | 32 | march, xc |
-| bitline differential at the freeze, nominal (mV) | 255 | 267 | 270 | 227 | 215 | | read, xc |
-| bitline differential, worst of twenty seeds (mV) | 241 | 130 | 251 | 206 | 191 | >= 100 | read, xc |
-| sense nodes' differential at the freeze, nominal (mV) | 117 | 94 | 137 | 98 | 131 | | read, xc |
-| sense nodes' differential, worst of twenty seeds (mV) | 105 | 17 | 122 | 81 | 111 | | read, xc |
+| bitline differential at the freeze, nominal (mV) | 251 | 261 | 267 | 224 | 213 | | read, xc |
+| bitline differential, worst of twenty seeds (mV) | 238 | 125 | 247 | 203 | 189 | >= 100 | read, xc |
+| sense nodes' differential at the freeze, nominal (mV) | 115 | 93 | 135 | 97 | 129 | | read, xc |
+| sense nodes' differential, worst of twenty seeds (mV) | 103 | 16 | 120 | 80 | 110 | | read, xc |
 | reads right, twenty seeds x 2 reads | 40 | 40 | 40 | 40 | 40 | 40 | read, xc |
 | sense amplifier offset sigma, twenty seeds (mV) | 10.1 | 9.5 | 10.6 | 10.0 | 10.3 | <= 20 | offset, sch |
-| bitlines below VDD at the next edge (mV) | 0.2 | 1.9 | 0.1 | 0.4 | 0.5 | <= 50 | read, xc |
+| bitlines below VDD at the next edge (mV) | 0.2 | 2.0 | 0.1 | 0.4 | 0.5 | <= 50 | read, xc |
 | C_RBL / C_BL | 1.058 | 1.054 | 1.069 | 1.057 | 1.065 | 0.9-1.1 | cratio, xc |
-| differential's change, code 1 to 2 (%) | 20.4 | 13.3 | 16.3 | 18.9 | 14.5 | >= 10 | trim_step, xc |
-| far column's differential (mV); word line 0.6-1.4 ps later there | 394 | 401 | 425 | 350 | 347 | >= 100 | read_far, sch column on a metal1 strap |
-| model: predicted differential (mV) | 274 | 272 | 285 | 240 | 225 | | model, mod |
-| model minus transistors (mV) | +19.0 | +5.5 | +14.8 | +13.6 | +10.3 | -15 to 15 | model, mod against xc |
-| model: read-failure probability at code 1 | 5e-45 | 2e-29 | 2e-56 | 2e-32 | 3e-49 | <= 1e-9 | model, mod |
+| differential's change, code 1 to 2 (%) | 20.8 | 13.5 | 16.6 | 19.0 | 14.6 | >= 10 | trim_step, xc |
+| far column's differential (mV); word line 0.6-1.4 ps later there | 387 | 393 | 420 | 343 | 342 | >= 100 | read_far, sch column on a metal1 strap |
+| model: predicted differential (mV) | 270 | 267 | 281 | 237 | 223 | | model, mod |
+| model minus transistors (mV) | +19.0 | +5.9 | +13.9 | +13.2 | +10.4 | -15 to 15 | model, mod against xc |
+| model: read-failure probability at code 1 | 4e-44 | 9e-29 | 4e-55 | 1e-31 | 2e-48 | <= 1e-9 | model, mod |
 
-The worst seed at ss_cold keeps 130 mV on the bitlines but only 17 mV on the sense nodes, and
+The worst seed at ss_cold keeps 125 mV on the bitlines but only 16 mV on the sense nodes, and
 reads right. The model misses its agreement row at tt (+19.0 mV, signoff/pending, four recorded
 attempts); it overpredicts at every corner.
 
@@ -187,9 +187,8 @@ stretch row at ff_hot, which gates nothing.
 | hold, D (its registers are clocked through the clock gate) | 177 | 290 | 128 | 221 | 213 | dff_timing, sch |
 | clock to Q of an input register | 185 | 289 | 136 | 233 | 233 | dff_timing, sch |
 
-Run: `signoff sim signoff/torsa.toml dff_timing --corner tt,ss_cold,ff_hot,sf_hot,fs_hot
---samples 0` on this tree (rows input_setup, at most 500 ps, and input_hold, at most 300 ps:
-the budgets of the controller's flow). Setup: the latest change for which Q takes the datum no
+Rows input_setup (at most 500 ps) and input_hold (at most 300 ps): the budgets that the
+controller's flow leaves the macro (flow/constraint.sdc). Setup: the latest change for which Q takes the datum no
 more than 10% later than with the input settled 1 ns early; hold: the earliest change after the
 edge for which it still does.
 
@@ -292,7 +291,7 @@ is drawn from a fixed seed.
 
 Per code at each corner (bench model of the run in section 5): the predicted differential
 against the transistors' sweep is in section 8 (dv_code.png); the read-failure probability per
-code in p_fail.png. At code 0 the model gives the sense nodes 74-121 mV (ss_cold to ff_hot) against an offset sigma of 8.2-8.8 mV
+code in p_fail.png. At code 0 the model gives the sense nodes 73-119 mV (ss_cold to ff_hot) against an offset sigma of 8.2-8.8 mV
 (the model's own twelve-amplifier draw, against 9.5-10.6 mV from the offset bench's twenty
 seeds), so code 0 passes the search at every locked corner and the controller returns code 1.
 

@@ -37,7 +37,9 @@ pull down, sets the differential.
 
 ## Events, read of a 0 directly after a read of a 1 (ps after CLK rises)
 
-Read bench, code 1, nominal run, colpair from its extraction; a copy of the deck that
+Read bench, code 1, nominal run, colpair from its extraction, on 30a2f30's circuits (before the
+read slice's macro loads were mended, doc/failures.md item 28, which moved the differential by
+2-5 mV); a copy of the deck that
 `signoff sim signoff/torsa.toml read --corner CORNER --samples 0` writes, with a wrdata of the
 signals (not committed). Half-supply crossings.
 
@@ -96,7 +98,8 @@ the latch resolves, dV_SA = SO - SOB at the freeze, is smaller than dV_BL by abo
 isolation's time constant (~150-190 mV). dv_sae_mv is dV_BL; dv_sa_mv is dV_SA. The sense pair
 is 3.0/0.2 um (offset sigma 9.5-10.6 mV over twenty seeds at the five corners, bench offset).
 
-Nominal dv_sae_mv (mV, the smaller of the two reads) by code, from `make trim-sweep` (trim/sweep.md):
+Nominal dv_sae_mv (mV, the smaller of the two reads) by code, from `make trim-sweep` (trim/sweep.md,
+on 30a2f30's circuits, as above):
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 7 | step 1 to 2 |
 |---|---|---|---|---|---|---|---|
