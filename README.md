@@ -29,6 +29,7 @@ trim code 1 from trim/codes.sp, which the controller's search on the model wrote
 was typed out by `python3 doc/results_table.py build/signoff/torsa/spec/values.csv
 signoff/torsa.toml`. A mismatch row shows the worst of its twenty seeds at each corner (the
 sigma, for sense_offset_sigma). doc/datasheet.md, section 5, has the same run's other figures.
+.ci/run on a clean clone of 03752ca (documents only changed) gave the same values.csv in 24.4 min.
 
 Which netlist: "extracted colpair" marks the rows whose bench holds the column pair (march, read,
 read_far, trim_step, cratio): they simulate colpair's C-only extraction from the drawn layout
