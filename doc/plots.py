@@ -26,9 +26,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.spice import SimError, figures  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 CODES = range(8)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf|nan)\s*$")
 
 
 class PlotError(Exception):
@@ -54,30 +56,18 @@ def sweep_table(text):
     return table
 
 
-def figures(text):
-    """Every `name = number` line of a bench's log."""
-    found = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
-
-
 def model_logs(run):
     """{corner: figures} from the model bench's command log at each corner."""
     logs = {}
     for corner in CORNERS:
         path = Path(run) / "model" / corner / "command.log"
+        need = [f"dv_code{k}_mv" for k in CODES] + [f"p_fail_code{k}" for k in CODES]
         try:
-            found = figures(path.read_text())
+            logs[corner] = figures(path.read_text(), need, str(path))
         except OSError as error:
             raise PlotError(f"{path} cannot be read ({error.__class__.__name__})") from None
-        need = [f"dv_code{k}_mv" for k in CODES] + [f"p_fail_code{k}" for k in CODES]
-        lost = [n for n in need if n not in found]
-        if lost:
-            raise PlotError(f"{path} lacks {', '.join(lost)}")
-        logs[corner] = found
+        except SimError as error:
+            raise PlotError(str(error)) from None
     return logs
 
 

@@ -14,13 +14,14 @@ RESET = ["rtl/tb/tb_trim_reset.sv", "rtl/trim_search.sv"]
 FINISH = re.compile(r"^\S+: \$finish called at [0-9]+ \(1ps\)$")
 
 
-def simulate(name: str, sources: list, args: list, work: Path) -> str:
+def simulate(name: str, sources: list, args: list, work: Path, timeout: int = 600) -> str:
+    """Compile SOURCES with Icarus and run them with ARGS in WORK; NAME.log keeps the output."""
     vvp = work / f"{name}.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in sources],
                        capture_output=True, text=True)
     if r.returncode != 0 or not vvp.is_file():
         raise RuntimeError(f"iverilog failed on {name} ({r.returncode}):\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True, timeout=timeout)
     (work / f"{name}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise RuntimeError(f"vvp {name} exited {r.returncode}:\n{r.stdout}{r.stderr}")

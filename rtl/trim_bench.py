@@ -15,8 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/tb/torsa_model.sv", "rtl/tb/tb_trim_search.sv", "rtl/trim_search.sv"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_trim_rtl import CASES, FINISH, ROOT, simulate  # noqa: E402
+
 DIE_SEED = 1
 TABLE_COLUMNS = ["code", "dv_sa_mean_uv", "dv_sa_sigma_uv", "offset_sigma_uv", "dv_worst20_uv",
                  "r7_fail"]
@@ -89,7 +90,6 @@ def code_for(codes_sp: tuple, corner_index: int) -> int:
 
 FIG = re.compile(r"^(code|fail|cycles) = ([0-9]+)$")
 DIE = re.compile(r"^die seed [0-9]+ code [0-7]: [0-9]+ of 512 bit reads fail, r7_fail [01]$")
-FINISH = re.compile(r"^\S+: \$finish called at [0-9]+ \(1ps\)$")
 
 
 def parse_corner_log(text: str) -> dict:
@@ -112,25 +112,12 @@ def parse_corner_log(text: str) -> dict:
     return figs
 
 
-def compile_bench(work: Path) -> Path:
-    vvp = work / "trim_search.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / f) for f in RTL],
-                       capture_output=True, text=True)
-    if r.returncode != 0 or not vvp.is_file():
-        raise RuntimeError(f"iverilog failed ({r.returncode}):\n{r.stdout}{r.stderr}")
-    return vvp
-
-
 def run_corner(table: Path, work: Path, seed: int = DIE_SEED) -> dict:
     """One search by the controller on the model macro with this table and die."""
     parse_table(table.read_text())
-    vvp = compile_bench(work)
-    r = subprocess.run(["vvp", "-n", str(vvp), "+mode=corner", f"+table={table}", f"+seed={seed}"],
-                       capture_output=True, text=True, timeout=300)
-    (work / "trim_corner.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RuntimeError(f"vvp exited {r.returncode}:\n{r.stdout}{r.stderr}")
-    return parse_corner_log(r.stdout)
+    out = simulate("trim_corner", CASES, ["+mode=corner", f"+table={table}", f"+seed={seed}"], work,
+                   timeout=300)
+    return parse_corner_log(out)
 
 
 def model_table(path: Path, work: Path) -> None:
