@@ -169,3 +169,11 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     model's freeze block at the macro's 68 um. The read bench's nominal differential fell by 2-5 mV
     (tt 255.3 to 251.3 mV; `signoff sim signoff/torsa.toml read model --corner
     tt,ss_cold,ff_hot,sf_hot,fs_hot --samples 0`); the model's error at tt stayed +19.0 mV.
+29. **The model's differential at tt.** The read-failure model (model/) predicts |BL - BLB| at the
+    freeze 19.0 mV above the read slice at tt, against the row's 15 mV (bench model, .ci/run on a
+    clean clone of f92f790; +5.9 to +13.9 mV at the other corners, every error positive). Four
+    recorded attempts (signoff/pending) brought it from +61.9 mV; fed the slice's own word-line,
+    replica and ISOB waveforms, the equations still leave +7 to +12 mV, built up while ISOB rises.
+    Cause not found; a lead: ISOB's rise lifts the high-side bitline up to ~100 mV above VDD at the
+    freeze (1.90 V at tt, wrdata of the read deck), and the model has no coupling from ISOB into
+    the bitlines. No fix yet; nothing is fitted to the slice.
