@@ -5,7 +5,8 @@
 # Longer runs, recorded, not part of CI:
 #   make trim-sweep dv_sae_mv against trim code at every corner -> trim/sweep.md
 #   make crossings  the read slice's shortest runs at the range's crossings (doc/crossings.md)
-#   make energy     read energy per block at tt: `make march`, then its split-supply copy
+#   make energy     read energy per block at tt against the budget of doc/read_loop.md
+#   make views      the drawn pair's benches on its extraction and its schematic at tt (doc/views.md)
 #   make trim-codes trim/codes.sp from the controller's search on the model at every corner
 #   make flow       the trim-search controller through the stock OpenROAD flow (flow/run.sh)
 #   make plots      the datasheet's PNGs (doc/plots.py) from the last sign-off run and make energy
@@ -19,7 +20,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy plots flow trim-codes clean
+.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy views plots flow trim-codes clean
 
 all: march
 
@@ -56,6 +57,10 @@ trim-sweep:
 energy:
 	signoff sim signoff/torsa.toml march --corner tt; rc=$$?; [ $$rc -le 1 ] || exit $$rc
 	$(PYTHON) tools/energy.py --csv doc/energy_split.csv
+
+# the extraction needs the GDS; each bench once on each view
+views: gds
+	$(PYTHON) tools/views.py --md doc/views.md
 
 netlists:
 	$(PYTHON) spice/gen_row_decoder.py

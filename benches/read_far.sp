@@ -1,13 +1,12 @@
-* read_far: the read slice with a data column at the far end of the word lines (design review
-* L2.4): the replica and column 0 stay at the near end. Two reads at 200 MHz as in bench read (row 0,
-* a 1, then row 1, a 0). Figures: dv_far_mv and dv_near_mv, |BL - BLB| of the far column and of
-* column 0 at sense-enable (ISOB at half supply), the smaller of the two reads; wl_far_delay_ps, the
-* word line's half-supply rise at the far column after the near end; far_reads_correct, of 2.
+* read_far: the read slice with a data column at the far end of the word lines (design review L2.4)
+* The replica and column 0 stay at the near end; the cycles are bench read's (two writes, three
+* reads at 200 MHz). Figures: dv_far_mv and dv_near_mv, |BL - BLB| of the far column and of column 0
+* when SAE crosses half supply, the smallest of the three reads; wl_far_delay_ps, the word line's
+* half-supply rise at the far column after the near end; far_reads_correct, of 3.
 .include $ROOT/trim/codes.sp
 .param t0 = {trim_code - 2*floor(trim_code/2)}
 .param t1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param t2 = {floor(trim_code/4)}
-.param tck = 5n
 
 .include $ROOT/benches/read_slice.inc
 .include $ROOT/spice/column.spice
@@ -80,50 +79,54 @@ RW1S14 WL1S13 WL1S14 sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
 CW1S14 WL1S14 0 0.7f
 RW1S15 WL1S14 WL1F sky130_fd_pr__res_generic_m1 w=0.14 l=5.77
 CW1S15 WL1F 0 0.7f
-XFAR WL0F WL1F 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PREB ISOB SAE DF WEN QF VDD 0 column
-VDF DF 0 0
+* the far column is written with column 0's data
+XFAR WL0F WL1F 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PREB SAE D0 WEN QF VDD 0 column
 CQF QF 0 12f
-* the far column stores 1 in row 0 and 0 in row 1, as column 0 does
-.ic v(xfar.xc0.q)={vdd} v(xfar.xc0.qb)=0 v(xfar.xc1.q)=0 v(xfar.xc1.qb)={vdd}
 
 .control
 set num_threads=1
-save v(clk) v(isob) v(half) v(xfar.bl) v(xfar.blb) v(qf) v(bl0) v(blb0) v(wl0) v(wl0f) v(wl1) v(wl1f)
-tran 5p 14n 0 20p
-let dv1 = -1
-let dv2 = -1
-let dn1 = -1
-let dn2 = -1
-let lag1 = -1
-let lag2 = -1
+save v(clk) v(sae) v(half) v(xfar.bl) v(xfar.blb) v(qf) v(bl0) v(blb0) v(wl0) v(wl0f) v(wl1) v(wl1f)
+tran 5p 29n 0 20p
 let f10 = v(xfar.bl) - v(xfar.blb)
 let f01 = v(xfar.blb) - v(xfar.bl)
 let n10 = v(bl0) - v(blb0)
 let n01 = v(blb0) - v(bl0)
-meas tran dv1 find f10 when v(isob)=v(half) rise=1
-meas tran dv2 find f01 when v(isob)=v(half) rise=2
-meas tran dn1 find n10 when v(isob)=v(half) rise=1
-meas tran dn2 find n01 when v(isob)=v(half) rise=2
-meas tran tn when v(wl1)=v(half) rise=1
-meas tran tf when v(wl1f)=v(half) rise=1
-meas tran q1 find v(qf) at=6.9n
-meas tran q2 find v(qf) at=11.9n
+let dv1 = -1
+let dv2 = -1
+let dv3 = -1
+let dn1 = -1
+let dn2 = -1
+let dn3 = -1
+meas tran dv1 find f10 when v(sae)=v(half) rise=1
+meas tran dv2 find f01 when v(sae)=v(half) rise=2
+meas tran dv3 find f10 when v(sae)=v(half) rise=3
+meas tran dn1 find n10 when v(sae)=v(half) rise=1
+meas tran dn2 find n01 when v(sae)=v(half) rise=2
+meas tran dn3 find n10 when v(sae)=v(half) rise=3
+meas tran tn when v(wl1)=v(half) rise=2
+meas tran tf when v(wl1f)=v(half) rise=2
+meas tran q1 find v(qf) at=16.9n
+meas tran q2 find v(qf) at=21.9n
+meas tran q3 find v(qf) at=26.9n
 let vd = v(half)[0]*2
-if dv1 > 0 & dv2 > 0 & dn1 > 0 & dn2 > 0
-  let dvfar = 1000*min(dv1, dv2)
-  let dvnear = 1000*min(dn1, dn2)
+if dv1 > 0 & dv2 > 0 & dv3 > 0 & dn1 > 0 & dn2 > 0 & dn3 > 0
+  let dvfar = 1000*min(min(dv1, dv2), dv3)
+  let dvnear = 1000*min(min(dn1, dn2), dn3)
   echo "dv_far_mv = $&dvfar"
   echo "dv_near_mv = $&dvnear"
   let wld = (tf - tn)*1e12
   echo "wl_far_delay_ps = $&wld"
 else
-  echo "error: a read never reached sense-enable with the right sign (far $&dv1 $&dv2, near $&dn1 $&dn2)"
+  echo "error: a read never reached sense-enable with the right sign (far $&dv1 $&dv2 $&dv3, near $&dn1 $&dn2 $&dn3)"
 end
 let qok = 0
 if q1 > vd/2
   let qok = qok + 1
 end
 if q2 < vd/2
+  let qok = qok + 1
+end
+if q3 > vd/2
   let qok = qok + 1
 end
 echo "far_reads_correct = $&qok"

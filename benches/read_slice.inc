@@ -1,6 +1,7 @@
 * read slice of TORSA, shared by the read and trim_step benches: bench drivers, the read path
 * (registers, control, decoder, replica trim, the drawn column pair), full rows on WL0 and WL1
-* and the macro's loads. The deck gives the sources CLK_n, CS_n, WE_n, A0_n..A3_n, T0_n..T2_n.
+* and the macro's loads. The deck gives the sources CLK_n, CS_n, WE_n, A0_n..A3_n, T0_n..T2_n and D0
+* (column 0's registered write data).
 * SUPPLIES: the macro's, and a separate bench supply for the input drivers
 Vdd VDD 0 {vdd}
 Vbench VB 0 {vdd}
@@ -36,11 +37,10 @@ XFA2 A2 CLK AQ2 VDD 0 dff
 XFA3 A3 CLK AQ3 VDD 0 dff
 XFWE WE CLK WEQ VDD 0 dff
 XFCS CS CLK CSQ VDD 0 dff
-XCTL CLK CSQ WEQ RBL PREB WLEN RWLEN ISOB SAE WEN VDD 0 control
-XDEC AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
-XRT RWLEN WEQ TRIM0 TRIM1 TRIM2 RWL0 RWL1 RWL2 RWL4 VDD 0 replica_trim
-XCP BL0 BLB0 RBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL4 PREB ISOB SAE WEN D0 Q0 SO0 SOB0 VDD 0 colpair
-VD0 D0 0 0
+XCTL CLK CSQ WEQ RBL PREB ACCD RWLEN KILL SAE WEN VDD 0 control
+XDEC AQ0 AQ1 AQ2 AQ3 ACCD KILL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
+XRT RWLEN KILL WEQ TRIM0 TRIM1 TRIM2 RWL0 RWL1 RWL2 RWL4 VDD 0 replica_trim
+XCP BL0 BLB0 RBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL4 PREB SAE WEN D0 Q0 SO0 SOB0 VDD 0 colpair
 CQ0 Q0 0 12f
 * the other 15 cells of rows 0 and 1 (word-line load); their bitlines held at the
 * precharge level
@@ -75,17 +75,16 @@ XR1C13 VDD VDD WL1 VDD 0 bitcell
 XR1C14 VDD VDD WL1 VDD 0 bitcell
 XR1C15 VDD VDD WL1 VDD 0 bitcell
 * the macro's other loads: the 15 columns beyond colpair's two (data and replica): 15 precharge
-* blocks on PREB (3.42 um of pfet gate each), 15 sense amplifiers on ISOB (2 x 2.0 um pfet) and
-* on SAE (3.0 um nfet foot, and the out latch's 0.84 / 0.42 um SAE inverter), each kind as one
-* device of the same gate area, plus the wire estimates of torsa
-XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=51.3 l=0.15 ad=0 as=0 pd=0 ps=0
-XLISO VDD ISOB VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.15 ad=0 as=0 pd=0 ps=0
-XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=51.3 l=0.15 ad=0 as=0 pd=0 ps=0
-XLSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0
+* blocks (2.42 um of pfet gate each) and 15 amplifiers' reset (five 0.42 um pfets each) on PREB,
+* 15 amplifiers' feet (1.5 um nfet) on SAE, each kind as one device of the same gate area, plus the
+* wire estimates of torsa
+XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=36.3 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAP VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=0 as=0 pd=0 ps=0
 CWPREB PREB 0 8f
-CWISOB ISOB 0 8f
 CWSAE SAE 0 8f
-CWWLEN WLEN 0 4f
+CWACCD ACCD 0 4f
+CWKILL KILL 0 4f
 CWRWLEN RWLEN 0 4f
 CWWL0 WL0 0 5f
 CWWL1 WL1 0 5f

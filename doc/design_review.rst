@@ -253,3 +253,91 @@ Second review of the new loop (the loop as built)
      - low
      - run at every corner: 12.8-14.1 mV
      - row `sense_offset_sigma` (twenty seeds, every corner)
+
+Third review of a read loop (issue 11: the gate-input latch)
+------------------------------------------------------------
+
+A fresh reviewer, given only the specification and doc/read_loop.md as first written for issue 11
+(the prototype's netlists, not read by the reviewer), broke the plan with its own scratch ngspice
+decks on the kit (about 14 minutes of runs, assumed cell and trip-inverter sizes where the page gave
+none) and arithmetic on the page's figures; its report says which finding rests on which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L3.1
+     - Offset sigma 22-29 mV at the page's sizes (own decks, inputs held at ~VDD): at the bitlines' near-VDD level the input pair is in triode and the latch nfets' mismatch reaches the input at a gain of ~2
+     - high
+     - partly confirmed: at a common mode of VDD - 10 mV the project's scratch bench gives 15.4 mV (40 seeds, tt) and a latch-nfet gain of 1.3 (at VDD - 150 mV, 12.1 mV and gain 1.0); latch nfets 2.0 x 0.4 um gave 10.5 mV (40 seeds, tt). The offset bench now drives the amplifier from precharged, floating bitlines near VDD, and the latch nfets are sized on it
+     - row `sense_offset_sigma` (twenty seeds, every corner, bench offset); a 40-seed run at tt recorded in doc/failures.md
+   * - L3.2
+     - The page's budget sits below its own C x V x swing lines in seven of ten blocks; the floors sum past 3 pJ
+     - high
+     - the budget is rebuilt bottom-up from the measured split and each net's line, driver self-load included (doc/read_loop.md); where the floor stays above the row, the row stands unmet with its best figure and the block that misses named
+     - `make energy` against the budget; row `read_energy`
+   * - L3.3
+     - The prototype's precharge energy is half its own line: the schematic bitlines lacked the drawn wire
+     - medium
+     - the data columns' wire estimate (spice/gen_parents.py) is set from the drawn pair's extraction; column 0 and the replica are simulated from the extraction in every committed bench
+     - bench cratio (C_BL on the extraction); `make energy`; bench read_far (near against far column)
+   * - L3.4
+     - K = (C_RBL / C_BL) dV_trip cannot give the page's K / 7 of 162-210 mV: a model on that equation misses the 15 mV row
+     - high
+     - the page's prototype figures had C_RBL / C_BL near 2 (the schematic column without its wire); the model takes every term from block simulations at the corner (the replica's discharge to the trip inverter's switching point, the word line's and replica lines' edges, the trip and lead delays), never fitted to the slice
+     - row `model_agreement` (every corner); `make trim-sweep` (codes 0-7, every corner)
+   * - L3.5
+     - At SAE's half-supply crossing the kick has not yet acted: at the decision (|SO - SOB| = VDD/5) the input is 11-17% smaller
+     - medium
+     - the margin figure dv_sa_mv is taken when |SO - SOB| first reaches VDD/5; dv_sae_mv (the locked row's, at SAE half supply) stays as the specification words it
+     - bench read `dv_sa_mv`; rows `sense_input_margin` and `sense_input_margin_sf_cold`
+   * - L3.6
+     - fs_hot at code 1: worst seed ~105-115 mV at decision (the page's 162 mV nominal and own spreads)
+     - medium
+     - the lead follows the trip path's gate types at their fanouts; twenty seeds at every corner judge it
+     - row `sense_input_margin` (twenty seeds, fs_hot among the corners)
+   * - L3.7
+     - The step from code 0 to 1 can fall under 10% where F is large (ss_cold) or where part of dV does not scale with 1/n
+     - medium
+     - F is held small by the lead; every step from `make trim-sweep` is recorded, and a step under 10% stays listed with its analysis (design review B7)
+     - row `trim_step`; `make trim-sweep` (trim/sweep.md)
+   * - L3.8
+     - The search always returns code 1; a first pass at code 7 must not wrap to 0
+     - medium / low
+     - the search rule is the specification's; the model macro fails reads on the margin flag (R7), and the controller returns code 7 with fail when only code 7 or no code passes (no wrap)
+     - bench trim_rtl (cases 'only code 7 passes returns 7 and fail', 'none passes returns 7 and fail'), row `trim_bench`; bench trim, row `trim_code`
+   * - L3.9
+     - If the write driver follows the registered WE alone, it fights the precharge into the next cycle
+     - medium
+     - no fault: WEN = AND(ACC, WE), so the driver lets go at the reset
+     - bench read (a read straight after a write, `dv_write_read_mv`, `bl_restore_mv`); row `read_after_write`; bench march at every corner
+   * - L3.10
+     - The winning output dips to ~0.9-1.05 V on a small input, near the NAND latch's threshold: Q may glitch
+     - low
+     - checked on the worst seed's waveform; the latch's input threshold held below the winner's dip
+     - bench read, twenty seeds at every corner (Q checked after each read, `reads_correct`)
+   * - L3.11
+     - PREB fell before SAE, so SAE's fall kicked the precharged bitlines ~0.2 V above VDD
+     - low
+     - PREB = OR(ACC, SAE): the precharge and the amplifiers' reset come on only after SAE has fallen (the reset also moved from SAE to PREB, so SAE carries only the feet)
+     - bench read (waveform of BL, BLB, SAE and PREB, doc/read_loop.md events)
+   * - L3.12
+     - In this kit "sf" behaves as a fast nfet and slow pfet; the sf, 1.62 V, -40 C crossing's race between the word line's fall and SAE is not run
+     - low / medium
+     - the corners keep the specification's labels; the crossing gets its own rows over twenty seeds
+     - rows `sense_input_margin_sf_cold` and `read_slice_mismatch_sf_cold`
+   * - L3.13
+     - An unequal load on BL and BLB turns ~7 mV of kick per fF into offset; the write driver's data-dependent node is one
+     - low / medium
+     - the write driver's enable device sits next to the bitline, so the data device's node is cut off whatever D holds
+     - bench offset (both data states of the write driver)
+   * - L3.14
+     - Code 7 as a read code costs ~1 pJ of bitline swing and is spread by a single cell
+     - low
+     - none for function; the datasheet states that the energy row holds at the corners' code, not at codes 6-7
+     - doc/datasheet.md

@@ -1,18 +1,30 @@
-* sense_amp: voltage-latch sense amplifier with PMOS isolation, no offset trim
-* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (one finger, end contacts).
-.subckt sense_amp BL BLB ISOB SAE SO SOB VDD VSS
-* ---- ISOLATION
-* 2.0 um: the sense nodes follow the bitlines with a lag of 150-190 mV at the freeze (bench
-* read, dv_sa_mv against dv_sae_mv); 1.0 um lagged more, wider loads BL and ISOB more
-XPIL SO  ISOB BL  VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPIR SOB ISOB BLB VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sense_amp: gate-input latch (StrongARM type) on the bitlines, no offset trim
+* Junction areas: contacted diffusion w x 0.29 um; the node between two stacked devices (XL, XR)
+* is one uncontacted diffusion, w x 0.125 um a side; shared drains and sources split in half.
+.subckt sense_amp BL BLB SAE PREB SO SOB VDD VSS
+* ---- INPUT PAIR
+* 2.0 x 0.5 um: sigma(Vt) ~4.2 mV a device in this kit (40 seeds at tt); the bitlines drive only
+* these gates, so nothing on a bitline swings with the latch. BL's device discharges SOB's side.
+XIL XL BL  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.25 as=0.29 pd=0.25 ps=2.29
+XIR XR BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.25 as=0.29 pd=0.25 ps=2.29
 * ---- LATCH
-* nfet pair 3.0 x 0.2 um: offset sigma 9.5-10.6 mV over twenty seeds at the five corners (bench
-* offset); 2.0 x 0.2 resolved a 50-80 mV input in ~0.8 ns at ss_cold and lost a read
-XNL SO  SOB TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNR SOB SO  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* pfet pair 2.5 um pulls the winner back to the rail; at 1.5 um the out latch missed its reads
-XPL SO  SOB VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPR SOB SO  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XNF TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nfets 1.0 x 0.4 um: at minimum length their mismatch doubled the offset sigma (23 mV at tt)
+XNL SOB SO  XL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.4 ad=0.29 as=0.125 pd=2.58 ps=0.25
+XNR SO  SOB XR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.4 ad=0.29 as=0.125 pd=2.58 ps=0.25
+XPL SOB SO  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XPR SO  SOB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.122 pd=0.71 ps=1.42
+* ---- RESET: outputs, stack nodes and tail to VDD while PREB is low (between accesses); on PREB,
+* not SAE, so that SAE carries only the feet; the control lets PREB fall only after SAE
+* Precharged stack nodes let the input pair integrate before the latch nfets conduct: without them
+* the offset sigma was 19.5 mV against 10.6 (tt)
+XRL SOB PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71
+XRR SO  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71
+XXL XL  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+XXR XR  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* the tail too, so each decision starts from the same node voltages: left to recharge through the
+* input pair, TAIL sat 0.27 V lower after a read than after a write and the read after a write saw
+* 48 mV more differential (tt, schematic)
+XTR TAIL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- FOOT
+XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends sense_amp

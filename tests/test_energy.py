@@ -116,12 +116,56 @@ def test_split_energies_known_currents(tmp_path):
 
 
 def test_report_fails_when_sum_and_total_disagree(capsys):
-    assert energy.report({"dff": 1.0, "control": 2.0}, 3.05, "VDD", []) == 0
+    budget = {"flip-flops": 1.5, "control": 1.2}
+    assert energy.report({"dff": 1.0, "control": 2.0}, 3.05, "VDD", [], budget) == 0
     out = capsys.readouterr().out
     assert "control" in out and "66.7%" in out and "-1.64%" in out
-    assert energy.report({"dff": 1.0, "control": 2.0}, 2.5, "VDD", ["torsa.XR"]) == 1
+    assert "+0.800" in out and "-0.500" in out                          # control over, flip-flops under
+    assert "over budget: control" in out and "flip-flops" not in out.split("over budget:")[1]
+    assert energy.report({"dff": 1.0, "control": 2.0}, 2.5, "VDD", ["torsa.XR"], {"control": 1.0}) == 1
     out, err = capsys.readouterr()
     assert "torsa.XR" in out and err.startswith("Error: energy:")
+    assert "not in the budget table: flip-flops" in out
+
+
+PAGE = """# The read loop
+
+## Energy budget per read (tt)
+
+Some words.
+
+| block (make energy) | what swings | budget, pJ |
+|---|---|---|
+| sense amplifiers | SO, XL, XR | 0.90 |
+| control | SAE, PREB | 0.60 |
+| total | | 1.50 |
+
+## Open to attack
+| not | a budget |
+"""
+
+
+def test_read_budget_known_table():
+    assert energy.read_budget(PAGE) == {"sense amplifiers": 0.90, "control": 0.60}
+    # rows in the other order give the same budget
+    swapped = PAGE.replace("| sense amplifiers | SO, XL, XR | 0.90 |\n| control | SAE, PREB | 0.60 |",
+                           "| control | SAE, PREB | 0.60 |\n| sense amplifiers | SO, XL, XR | 0.90 |")
+    assert swapped != PAGE and energy.read_budget(swapped) == {"sense amplifiers": 0.90, "control": 0.60}
+
+
+def test_read_budget_refuses_a_garbled_table():
+    with pytest.raises(MeasureError, match="no section"):
+        energy.read_budget(PAGE.replace("## Energy budget per read", "## Energy per read"))
+    with pytest.raises(MeasureError, match="not a number"):
+        energy.read_budget(PAGE.replace("0.60", "0.6O"))
+    with pytest.raises(MeasureError, match="names no block"):
+        energy.read_budget(PAGE.replace("| control |", "| controls |"))
+    with pytest.raises(MeasureError, match="not the sum"):
+        energy.read_budget(PAGE.replace("| 1.50 |", "| 3.00 |"))
+    with pytest.raises(MeasureError, match="lacks a column"):
+        energy.read_budget(PAGE.replace("budget, pJ", "pJ"))
+    with pytest.raises(MeasureError, match="cells"):
+        energy.read_budget(PAGE.replace("| control | SAE, PREB | 0.60 |", "| control | 0.60 |"))
 
 
 def test_missing_run_fails(tmp_path, capsys):

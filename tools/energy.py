@@ -20,9 +20,13 @@ run's march.dat. The sum of the kinds must agree with it within AGREE; a pin lef
 macro's supply (not a block's VDD pin, e.g. a select tied high) is listed, as its current is
 in the total only.
 
-With --csv it also writes the split as a table (block, pJ per read) for the datasheet's plot
+Each block is printed beside its budget, read from the table under "## Energy budget per read" in
+doc/read_loop.md (--budget): its columns "block (make energy)", named as this script prints them,
+and "budget, pJ"; a block left out of the table, or a budget over which a block ends, is named.
+
+With --csv it also writes the split as a table (block, pJ per read, budget) for the datasheet's plot
 (`make energy` writes doc/energy_split.csv). A design aid: it prints, and judges no design. It fails (a line `Error: energy: ...`, exit 1) if
-an input is missing or does not parse, ngspice fails, or the sum and the total disagree.
+an input is missing or does not parse (the budget table too), ngspice fails, or the sum and the total disagree.
 """
 
 import argparse
@@ -40,6 +44,9 @@ from measure import ROOT, MeasureError, march, read_wrdata  # noqa: E402
 RUN = ROOT / "build" / "signoff" / "torsa.sim.march" / "spec" / "march" / "tt"
 PARENTS = ("torsa", "array", "colpair", "column")
 AGREE = 0.03            # largest |sum - total| / total accepted
+BUDGET = ROOT / "doc" / "read_loop.md"
+BUDGET_HEADING = "## Energy budget per read"
+BUDGET_COLUMNS = ("block (make energy)", "budget, pJ")
 LABELS = {"colpair": "column pair (drawn)", "dff": "flip-flops", "icg": "clock gate", "control": "control", "row_decoder": "row decoder",
           "replica_trim": "replica trim", "precharge": "precharge", "sense_amp": "sense amplifiers",
           "write_driver": "write drivers", "out_latch": "out latches", "bitcell": "bit cells",
@@ -89,6 +96,50 @@ def drawn_parents(lines, ports):
         elif parent and fields and fields[0][0] in "xX" and instance(line)[1].lower() in ports:
             holds[parent] = True
     return tuple(p for p in PARENTS if holds.get(p, True))
+
+
+def read_budget(text):
+    """{printed block name: budget in pJ} from the first Markdown table under BUDGET_HEADING; its
+    "total" row, if any, must equal the sum of the others within 0.005 pJ."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip().startswith(BUDGET_HEADING))
+    except StopIteration:
+        raise MeasureError(f"no section '{BUDGET_HEADING}' in the budget page") from None
+    rows = []
+    for line in lines[start + 1:]:
+        if line.startswith("## "):
+            break
+        if line.strip().startswith("|"):
+            rows.append([cell.strip() for cell in line.strip().strip("|").split("|")])
+        elif rows:
+            break
+    if len(rows) < 3:
+        raise MeasureError(f"no budget table under '{BUDGET_HEADING}'")
+    header = rows[0]
+    try:
+        name_col, budget_col = (header.index(column) for column in BUDGET_COLUMNS)
+    except ValueError:
+        raise MeasureError(f"the budget table lacks a column of {BUDGET_COLUMNS}") from None
+    known = set(LABELS.values())
+    budget, total = {}, None
+    for row in rows[2:]:
+        if len(row) != len(header):
+            raise MeasureError(f"budget row with {len(row)} cells, not {len(header)}: {row}")
+        name = row[name_col]
+        try:
+            value = float(row[budget_col])
+        except ValueError:
+            raise MeasureError(f"budget of {name!r} is not a number: {row[budget_col]!r}") from None
+        if name == "total":
+            total = value
+        elif name in known and name not in budget:
+            budget[name] = value
+        else:
+            raise MeasureError(f"budget row {name!r} names no block of this script, or names one twice")
+    if total is not None and abs(total - sum(budget.values())) > 0.005:
+        raise MeasureError(f"the budget's total {total} is not the sum of its rows ({sum(budget.values()):.3f})")
+    return budget
 
 
 def split_supplies(deck, cells):
@@ -181,9 +232,14 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "energy"), help="scratch folder")
     parser.add_argument("--schedule", default=str(march.SCHEDULE), help="the march's schedule")
     parser.add_argument("--csv", help="also write the split to this file")
+    parser.add_argument("--budget", default=str(BUDGET), help="the page holding the budget table")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     try:
+        try:
+            budget = read_budget(Path(args.budget).read_text())
+        except (OSError, UnicodeDecodeError) as error:
+            raise MeasureError(f"{args.budget} cannot be read ({error.__class__.__name__})") from None
         texts = {}
         for name in ("run.sp", "cells.spice", "../../../spice/.spiceinit"):
             try:
@@ -208,28 +264,44 @@ def main(argv=None):
     except (MeasureError, OSError) as error:
         print(f"Error: energy: {error}", file=sys.stderr)
         return 1
-    status = report(energy, total, supply, left)
+    status = report(energy, total, supply, left, budget)
     if status == 0 and args.csv:
-        write_csv(Path(args.csv), energy, total)
+        write_csv(Path(args.csv), energy, total, budget)
     return status
 
 
-def write_csv(path, energy, total):
-    """The split as block,pj_per_read rows, largest first, then the march's own total."""
-    lines = ["# GENERATED by tools/energy.py (make energy): read energy per block, march at tt, split supplies",
-             "block,pj_per_read"]
-    lines += [f"{LABELS.get(kind, kind)},{energy[kind]:.4f}" for kind in sorted(energy, key=energy.get, reverse=True)]
-    lines.append(f"total (e_read_pj),{total:.4f}")
+def write_csv(path, energy, total, budget):
+    """The split as block,pj_per_read,budget_pj rows, largest first, then the march's own total."""
+    lines = ["# GENERATED by tools/energy.py (make energy): read energy per block, march at tt, split supplies;"
+             " budget from doc/read_loop.md",
+             "block,pj_per_read,budget_pj"]
+    for kind in sorted(energy, key=energy.get, reverse=True):
+        name = LABELS.get(kind, kind)
+        lines.append(f"{name},{energy[kind]:.4f},{budget[name]:.4f}" if name in budget else f"{name},{energy[kind]:.4f},")
+    lines.append(f"total (e_read_pj),{total:.4f},{sum(budget.values()):.4f}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def report(energy, total, supply, left):
-    """Print the split; 1 if the blocks' sum and the total disagree by more than AGREE."""
+def report(energy, total, supply, left, budget):
+    """Print the split beside the budget; 1 if the blocks' sum and the total disagree by more than AGREE."""
     share = sum(energy.values())
-    print(f"{'block':<18}{'pJ/read':>9}{'share':>8}")
+    print(f"{'block':<20}{'pJ/read':>9}{'share':>8}{'budget':>9}{'over':>9}")
+    over, unbudgeted = [], []
     for kind in sorted(energy, key=energy.get, reverse=True):
-        print(f"{LABELS.get(kind, kind):<18}{energy[kind]:>9.3f}{energy[kind] / share:>8.1%}")
-    print(f"{'sum of blocks':<18}{share:>9.3f}")
+        name = LABELS.get(kind, kind)
+        line = f"{name:<20}{energy[kind]:>9.3f}{energy[kind] / share:>8.1%}"
+        if name in budget:
+            line += f"{budget[name]:>9.3f}{energy[kind] - budget[name]:>+9.3f}"
+            if energy[kind] > budget[name]:
+                over.append(name)
+        else:
+            unbudgeted.append(name)
+        print(line)
+    print(f"{'sum of blocks':<20}{share:>9.3f}{'':>8}{sum(budget.values()):>9.3f}{share - sum(budget.values()):>+9.3f}")
+    if over:
+        print(f"over budget: {', '.join(over)}")
+    if unbudgeted:
+        print(f"not in the budget table: {', '.join(unbudgeted)}")
     print(f"{'total (e_read_pj)':<18}{total:>9.3f}   measure.march on the same run's i({supply}); "
           f"sum - total = {share - total:+.3f} pJ ({(share - total) / total:+.2%})")
     if left:

@@ -177,3 +177,23 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     Cause not found; a lead: ISOB's rise lifts the high-side bitline up to ~100 mV above VDD at the
     freeze (1.90 V at tt, wrdata of the read deck), and the model has no coupling from ISOB into
     the bitlines. No fix yet; nothing is fitted to the slice.
+
+## Issue 11: the read path on its budget
+
+30. **The first read's differential collapsed on four ss_cold seeds (design review B3): the cause.**
+    In the isolated loop, the dummy sense amplifier on RBL (XDSA, behind its own isolation pfets on
+    ISOB) kept whatever its sense node RSO held while ISOB was high. In the read bench's first read
+    the WE register came up holding 1, so ISOB stayed high from power-up until WEQ fell; RSO had come
+    up at 0.36 V (seed 15 at ss_cold). When ISOB fell, 629 ps after the edge, RSO shared charge with
+    RBL and was still being charged from it when the precharge turned off (PREB rose at 946 ps): RBL
+    started the read low and the replica tripped early (RWL0's rise to RBL at half supply 76 ps
+    against 128 ps in read 2), so the isolation closed ~40 ps early and the differential fell to
+    125 mV (read 2 of the same seed: 218 mV). Seed 3's WE register came up 1 too, but its RSO came up
+    high. Any read after a cycle that held ISOB high (a write) met the same node, restored only to
+    where the last read left it. Found from that seed's waveforms (`signoff sim signoff/torsa.toml
+    read --corner ss_cold --samples 20 -j 8` on c59d19b, the run folder's deck rerun with a wrdata of
+    RSO, RBL, ISOB, PREB and WEQ and signoff's .spiceinit beside it, not committed). Fix: the new
+    amplifier has no isolated node; RBL carries only the dummy amplifier's input gate, whose foot
+    is off and whose inner nodes are reset to VDD between accesses. The read bench now reads row 0
+    straight after a write and again straight after a read (row `read_after_write`, twenty seeds at
+    every corner).

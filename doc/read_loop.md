@@ -1,136 +1,155 @@
 # The read loop
 
 TORSA's read is timed by its replica column. The replica word lines rise first and the data word
-line a fixed lead later; the replica's trip closes the sense amplifiers' isolation, which freezes
-the differential, and ends the word lines. The lead is about the time from the replica's trip to
-the isolation, so that the data bitline has been falling for about as long as the replica bitline
-took to trip when the isolation closes, and the trim code, which sets how many replica cells
-pull down, sets the differential.
+line a fixed lead later; when the replica bitline (RBL) trips, sense-enable (SAE) fires a latch
+whose inputs are gates on the bitlines, and the same trip ends the word lines in the predecoder.
+The lead is a copy of the trip's path to SAE, so when SAE fires the data bitline has been falling
+for about as long as the replica bitline took to trip, and the trim code, which sets how many
+replica cells pull RBL down, sets the differential. Nothing is isolated: the amplifier decides on
+the bitlines' own differential, and no node of it is restored through a bitline.
+
+This page is the plan of issue 11's read path (the earlier loop, with a PMOS-isolated voltage latch,
+is in doc/failures.md and the history of this file). Figures marked "prototype" come from the
+first cut of the netlists on the schematic with the drawn pair's bitline wire estimated (18 fF on
+BL, BLB and RBL, as the extraction adds); they are the plan's starting point, not sign-off figures.
 
 ## Blocks and signals
 
-- control: CLK, delayed by D1 (two slow inverters), sets the access latch ACC through a pulse
-  gated by the registered CS. ACC turns the precharge off (PREB high) and starts the replica word
-  lines at once: RWLEN = NOR2(ACCB, TRIP2). The data word line's enable waits for the lead:
-  WLEN = NOR2(ACCBD, KTRIP), ACCBD = NAND2(ACC, ACCB through one inverter loaded by a 1.0 um
-  gate), so ACCBD falls late and rises at once when ACC falls. All inputs of the control (CS, WE) are the
-  registers' outputs, captured on CLK.
-- replica_trim: a copy of a selected row's path (WLENB inverter, NOR3, first driver) and four
-  group drivers RWLg = NOR2(RRB, SELBg) (RWL2 at 2x and RWL4 at 1.5x the others' size). RWL0 (cell 0) always fires; RWL1, RWL2
-  and RWL4 (1, 2 and 4 cells) fire when their trim bit is 0: n = 8 - code cells discharge RBL.
-  A write forces code 7 (n = 1).
+- control: CLK, delayed by D1 (two slow inverters, so the registered CS has settled), sets the
+  access latch ACC through a pulse gated by CS. ACC turns the precharge off (PREB high, two
+  inverters) and starts the replica: RWLEN = ACC one inverter later. The data word line's enable
+  ACCD = AND(ACC, RWLEN two inverters later) through a NAND2 and an inverter, scaled copies of the
+  trip's NAND2 and SAE driver at the same fanouts: the lead. ACCD falls two stages after ACC falls.
+- row_decoder: X10B_i = NAND3(A1, A0, ACCD) and P10_i = NOR2(X10B_i, KILL): the enable and the
+  trip's end sit in the predecoder, where one line of four swings per access (design review P1);
+  P32_j = AND(A3, A2), static during the access; ROWB = NAND2(P10_i, P32_j); WL = INV(ROWB).
+- replica_trim: a copy of a selected row's path from the enable on (the NAND3 with its address
+  inputs tied on, at half size; P10's NOR2 with KILL and half of P10's load; the row NAND2) and
+  four group drivers RWLg = NOR2(RRB, SELBg) in place of the word-line inverter, each sized to its
+  line's load so that the lines rise as the word line does. RWL0 (cell 0) always fires; RWL1, RWL2
+  and RWL4 (1, 2 and 4 cells) fire when their trim bit is 0: n = 8 - code cells discharge RBL. A
+  write forces code 7 (n = 1).
 - colpair (drawn): data column 0 with its precharge, sense amplifier, write driver and out latch;
-  the replica column of 16 replica cells (the bit cell's drawing with the left inverter's input
-  tied high, Q = 0), cells 0-7 on RWL0/1/2/4, cells 8-15 with their word line at VSS as a data
-  column's unselected cells; the replica bitline carries a dummy sense amplifier, out latch and
-  write driver, so that C_RBL = C_BL (design review R3).
-- Trip and freeze: TRIP = INV(RBL) (pfet-strong, switching above VDD/2). ISOB = OR(TRIP, WE) in
-  two stages (NOR2, then a 16/6 um inverter for 17 isolation pairs). SAE = AND(ISOB, ACC, not WE)
-  fires one gate after the isolation closes, with a fast edge (~60 ps at ss_cold): the foot's
-  kick on a slow edge eroded the frozen differential. TRIP2, two inverters after TRIP, ends
-  RWLEN; a second trip inverter on RBL, KTRIP, ends WLEN one stage after RBL's fall, so the word
-  line falls soon after the freeze (energy, doc/failures.md item 23).
-- Reset (D2): an AOI21 of SAE (a read) or WE.TRIP2 (a write), then two slow inverters, clears
-  ACC. SAE falls with ACC while ISOB is still high; PREB falls; RBL recovers; TRIP falls and
-  only then ISOB falls, so the sense amplifier's nodes are restored through the isolation from
-  precharged bitlines (R1). A write keeps ISOB high for the whole cycle and never fires SAE (R2).
+  the replica column of 16 replica cells, cells 0-7 on RWL0/1/2/4 and 8-15 with their word line at
+  VSS; RBL carries a dummy sense amplifier (foot off) and a dummy write driver, so that C_RBL
+  equals C_BL (design review R3).
+- sense_amp: a StrongARM latch. Input pair 2.0 x 0.5 um on BL and BLB, sources on a common node
+  TAIL, foot 1.5 um on SAE; latch nfets 1.0 x 0.4 um stacked on the input pair's drains (XL, XR),
+  latch pfets 0.42 x 0.3; four 0.42 um pfets reset SO, SOB, XL and XR to VDD while SAE is low.
+  BL's input device discharges SOB's side, so SO ends high on a 1.
+- out_latch: a NAND2 set-reset latch on SO and SOB (both high between reads; the one that falls
+  sets it), with the SO/SOB devices at the bottom of each stack so both outputs carry the same load
+  whatever the latch holds; then the Q driver. No SAE input: a write or a deselected cycle never
+  fires SAE, so SO and SOB stay high and Q holds (design review R2).
+- Trip: TRIPS = INV(RBL), pfet-strong, switching above VDD/2. SAN = NAND2(TRIPS, SEN) with SEN =
+  ACC and not WE (settled before the trip), then the SAE driver for 16 amplifiers. KILL, a second
+  pfet-strong inverter on RBL, drives the four P10 gates and the replica's copy: the word line
+  falls four stages after RBL's trip, about one stage after SAE, and the replica word lines
+  likewise.
+- Reset (D2): an AOI21 of SAE (a read) or WE.KILL (a write), then two slow inverters, clears ACC:
+  SEN falls, so SAE falls, PREB falls (precharge on), RBL recovers, TRIPS and KILL fall.
 
-## Events, read of a 0 directly after a read of a 1 (ps after CLK rises)
+## Events, read of a 0 straight after a read of a 1 (ps after CLK rises)
 
-Read bench, code 1, nominal run, colpair from its extraction, on 30a2f30's circuits (before the
-read slice's macro loads were mended, doc/failures.md item 28, which moved the differential by
-2-5 mV); a copy of the deck that
-`signoff sim signoff/torsa.toml read --corner CORNER --samples 0` writes, with a wrdata of the
-signals (not committed). Half-supply crossings.
+Read bench, code 1, nominal run, prototype (`signoff sim signoff/torsa.toml read --corner CORNER
+--samples 0 --schematic` and a copy of its deck with 18 fF on BL0, BLB0 and RBL and a wrdata of
+the signals, not committed). Half-supply crossings, 17 ns = 0.
 
 | event | tt | ss_cold |
 |---|---|---|
-| ACC rises | 393 | 590 |
-| RWLEN rises | 543 | 814 |
-| PREB rises (precharge off) | 594 | 890 |
-| ACCBD falls (lead) | 647 | 971 |
-| WLEN rises | 743 | 1121 |
-| RWL0 rises | 777 | 1166 |
-| RBL half | 879 | 1287 |
-| WL1 rises | 949 | 1430 |
-| TRIP rises | 985 | 1445 |
-| WLEN falls | 1064 | 1540 |
-| TRIP2 rises | 1092 | 1597 |
-| ISOB rises (isolation closed) | 1116 | 1625 |
-| SAE rises | 1227 | 1779 |
-| WL1 falls | 1242 | 1798 |
-| RWL0 falls | 1349 | 1969 |
-| ACC falls (reset) | 1734 | 2476 |
-| Q0 falls (half supply) | 1804 | 2703 |
-| PREB falls (precharge on) | 1891 | 2688 |
-| SAE falls | 2160 | 3127 |
-| ISOB falls | 2375 | 3433 |
+| CLK at half supply | 44 | 61 |
+| ACC rises | 381 | 570 |
+| RWLEN rises | 483 | 719 |
+| PREB rises (precharge off) | 531 | 789 |
+| ACCD rises (after the lead) | 650 | 970 |
+| RWL0 rises | 893 | 1365 |
+| RBL at half supply | 996 | 1494 |
+| WL1 rises | 1027 | 1539 |
+| TRIPS rises | 1056 | 1594 |
+| KILL rises | 1090 | 1639 |
+| SAE rises: the amplifier decides | 1150 | 1725 |
+| WL1 falls | 1214 | 1817 |
+| SO0 falls (resolved) | 1250 | 1850 |
+| RWL0 falls | 1257 | 1876 |
+| Q0 falls (half supply) | 1505 | 2231 |
+| ACC falls (reset) | 1581 | 2321 |
+| PREB falls (precharge on) | 1720 | 2510 |
+| SAE falls | 1868 | 2751 |
 
-|BL - BLB| when ISOB crosses half supply (read 2): 277 mV at tt, 278 mV at ss_cold; SO - SOB at
-that instant 128 and 95 mV. The word line falls ~125 ps (tt) after the isolation closes; the
-deeper bitline ends at 1.16 V (read 2, tt).
+|BL - BLB| when SAE crosses half supply: 226 mV at tt, 291 mV at ss_cold (ff_hot 222, sf_hot 232,
+fs_hot 162 in the same runs). The word line falls 64 ps (tt) after SAE; the low bitline ends at
+1.20 V (tt). When SAE fires, the input pair's sources and drains fall and pull both floating
+bitlines down by ~0.25 V (the kick, common mode); SAE's fall gives most of it back.
+
+Where the access time goes (tt, ss_cold): CLK to ACC 0.34 and 0.51 ns (D1, pulse, latch); ACC to
+the word line 0.65 and 0.97 ns (lead 0.13 and 0.17 ns, decoder 0.38 and 0.57 ns); word line to SAE
+0.12 and 0.19 ns; SAE to Q 0.36 and 0.51 ns. Read access in the prototype's march at tt: 1.59 ns
+(the last landing: 2.08 ns).
 
 ## The differential
 
-The data bitline falls at the cell's current over its capacitance, S = I_cell / C_BL, from the
-word line's rise to the isolation's closing:
+The data bitline falls at S = I_cell / C_BL from the word line's rise to SAE:
 
-    dV_BL = S . (t_ISOB - t_WL)
-    t_ISOB = t_RWL + t_RBL(n) + t_freeze,   t_RBL(n) = C_RBL . dV_trip / (n . I_cell)
-    t_WL   = t_RWL + t_lead
-    dV_BL = (C_RBL / C_BL) . dV_trip / n  +  S . (t_freeze - t_lead)  =  K / n + F
+    dV_BL = S . (t_SAE - t_WL)
+    t_SAE = t_RWL + t_RBL(n) + t_TS,   t_RBL(n) = C_RBL . dV_trip / (n . I_cell)
+    t_WL  = t_RWL + t_lead
+    dV_BL = (C_RBL / C_BL) . dV_trip / n  +  S . (t_TS - t_lead)  =  K / n + F
 
-t_RBL(n): the replica word line's rise to the trip with n cells pulling down; dV_trip: the
-replica bitline's fall to TRIP's switching point (~0.7 V below VDD); t_freeze: TRIP, the NOR2
-and the ISOB driver; t_lead: the word line's delay after the replica word line (the lead gate,
-the WLEN gate and the decoder against RWLEN and the replica's row copy). The lead is sized so
-that F is small against K / n, and a code step from n to n - 1 then moves dV_BL by up to
-1 / (n - 1) of itself (16.7% at code 1).
+t_RBL(n): RWL's rise to TRIPS's switching point (dV_trip below VDD); t_TS: TRIPS, SAN and the SAE
+driver; t_lead: the lead's NAND2 and inverter and two inverters ahead of them, against RWLEN (the
+decoder and the replica's copy of it cancel). The lead is the trip path's gate types at its fanouts,
+so F follows the corners; with F small a code step from n to n - 1 moves dV_BL by up to 1/(n - 1)
+of itself (16.7% at code 1). Prototype, code 1: S . t_RBL(7) = 162-210 mV and F = 0 to +89 mV over
+the five corners (fs_hot has the longest lead and the weakest cell).
 
-Least-squares fit of K / n + F to codes 0-3 of the table below (residuals under 5 mV):
-K = 1.63 V, F = 27 mV (tt); 1.83 V, 5 mV (ss_cold); 1.59 V, 43 mV (ff_hot); 1.56 V, 5 mV
-(sf_hot); 1.21 V, 43 mV (fs_hot). K is larger than C_RBL / C_BL . dV_trip (~0.75 V) because
-TRIP's own delay grows as the replica bitline's slope falls with n: that part of t_freeze
-scales as 1 / n and counts in K.
+The amplifier's input at the instant it decides is |BL - BLB| at its input devices when SAE crosses
+half supply, with its own kick in it: the margin row.
 
-The sense amplifier's nodes follow the bitlines through the isolation pfets with a lag: what
-the latch resolves, dV_SA = SO - SOB at the freeze, is smaller than dV_BL by about S times the
-isolation's time constant (~150-190 mV). dv_sae_mv is dV_BL; dv_sa_mv is dV_SA. The sense pair
-is 3.0/0.2 um (offset sigma 9.5-10.6 mV over twenty seeds at the five corners, bench offset).
+## Energy budget per read (tt, 1.8 V, the march's checkerboard)
 
-Nominal dv_sae_mv (mV, the smaller of the two reads) by code, from `make trim-sweep` (trim/sweep.md,
-on 30a2f30's circuits, as above):
+The budget is set before building; `make energy` (tools/energy.py) measures each block's supply in
+the march and holds it to this table. "Prototype" is the first cut of this loop's netlists in the
+march on the schematic (`signoff sim signoff/torsa.toml march --corner tt --schematic`, then
+`python3 tools/energy.py`): 4.11 pJ. The old loop measured 6.72 pJ (.ci/run of f92f790).
 
-| corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 7 | step 1 to 2 |
-|---|---|---|---|---|---|---|---|
-| tt | 233 | 255 | 303 | 352 | 382 | 1215 | 18.8% |
-| ss_cold | 232 | 266 | 314 | 368 | 380 | 1276 | 17.8% |
-| ff_hot | 239 | 270 | 310 | 358 | 396 | 1258 | 14.9% |
-| sf_hot | 199 | 227 | 267 | 315 | 340 | 1114 | 17.9% |
-| fs_hot | 193 | 215 | 244 | 283 | 314 | 984 | 13.8% |
+| block (supply) | what swings each read | C x V x swing | prototype, pJ | budget, pJ |
+|---|---|---|---|---|
+| sense amplifiers (16) | SO or SOB to 0 (~7 fF), the other side's dip, XL and XR to 0 (~3.5 fF each), TAIL to 0 and back through the input pair | ~45 fJ each | 1.08 | 0.70 |
+| control: SAE | 16 x (foot 1.5 + 4 x 0.42 um) + 8 fF wire + driver, ~78 fF; SAN, TRIPS, SEN | 78 fF x 1.8 V x 1.8 V | 0.47 | 0.30 |
+| control: PREB | 17 x 2.42 um + 8 fF wire, ~58 fF | 58 fF x 1.8 x 1.8 | 0.23 | 0.15 |
+| control: ACCD, lead, RWLEN, KILL | ACCD ~25 fF, KILL ~35 fF, RWLEN ~8 fF | 68 fF x 1.8 x 1.8 | 0.27 | 0.15 |
+| control: D1, pulse, access latch, D2 | long-channel delay stages and the latch | | 0.27 | 0.12 |
+| out latches and Q | 8 rising Q x 13.5 fF; one latch node rising per bit (~2.5 fF) | 0.35 + 0.13 | 0.57 | 0.42 |
+| row decoder and word line | X10B 6, P10 34, ROWB 16, WL 44 fF; address stages | 100 fF x 1.8 x 1.8 + 0.05 | 0.37 | 0.26 |
+| replica trim and replica word lines | RX 3, RP 20, RRB 20 fF, RWL at code 1 ~26 fF | 69 fF x 1.8 x 1.8 | 0.27 | 0.18 |
+| precharge: bitlines and RBL | 16 x C_BL (~35 fF drawn) x 1.8 V x (0.30 V read swing + 0.03 V kick left) + RBL's swing | 0.34 + RBL | 0.21 | 0.22 |
+| flip-flops and clock gate | CLK into 6 registers and their clock inverters, address bits | | 0.36 | 0.20 |
+| total | | | 4.11 | 2.70 |
 
-The step from code 3 to code 4 (RWL4's four cells off, RWL1 and RWL2's three on) is the smallest
-(3.3% at ss_cold): the group drivers were sized for the step at the corners' code, 1 to 2
-(trim/sweep.md has every step; design review R4 stays open for the others).
+The levers, block by block: a smaller amplifier at the same offset sigma (the pair by the kit's
+mismatch: sigma(Vt) ~4.2 mV for 2.0 x 0.5 um, ~21 mV at 1.0 x 0.15 um, 40 seeds at tt); SAE's
+load (the foot and the reset pfets); the precharge pfets (0.84 um); minimum short-channel delay
+stages in place of L 0.35 ones; the kill path's gates; the replica word lines killed sooner so that
+RBL stops short of ground; the registers' clock inverters.
 
 ## Open to attack
 
-- The lead (one gate and the NAND2) and the freeze path are different gates; F moves with corner
-  and mismatch. If t_lead exceeds t_RBL(n) + t_freeze the isolation closes before the word line
-  opens.
-- The word line stays up after the freeze until KTRIP ends WLEN and the decoder brings the word
-  line down (~125 ps at tt): the bitline swing, and the read energy, go on after the freeze; on a
-  mismatch seed the word line can fall before the isolation closes, and the differential is then
-  the word line's (the worst of twenty seeds at ss_cold fell to 130 mV with KTRIP, 198 mV without).
-- Code 0 (n = 8) gives the smallest differential, code 7 (n = 1, and every write) the longest
-  pulse.
-- Power-up: ACC may come up set; RBL, the sense nodes and the registers anywhere.
-- A write directly after a read; a read directly after a write (the bitline driven to 0 must be
-  restored within the cycle at 200 MHz).
+- The lead and the trip path are different gates: F moves with corner and mismatch (0 to +89 mV
+  nominal in the prototype). If t_lead exceeds t_RBL(n) + t_TS the amplifier fires before the word
+  line has opened.
+- The kick: SAE pulls both bitlines down ~0.25 V through the input pair; an unequal load on BL and
+  BLB (the write driver's data-dependent node, the drawn wiring) turns part of it differential.
+- The word line falls after SAE by the kill path (KILL, P10, ROWB, WL): if it falls before SAE on
+  a seed, the differential is the word line's pulse (the failure of an earlier loop).
+- Code 0 (n = 8) gives the smallest differential; code 7 (n = 1, every write) the longest pulse;
+  RBL falls at 1/8 of code 0's rate there, so TRIPS and KILL switch on a slow edge.
+- Power-up: ACC may come up set; RBL, the amplifier's nodes and the registers anywhere.
+- A read straight after a write (the bitline driven to 0 must be restored within the cycle at
+  200 MHz) and a write straight after a read.
+- The amplifier's decision against the out latch's capture and SAE's fall at ss_cold.
 
 ## Reviews
 
-Two fresh reviewers, each given only the specification and this page as it then stood, broke
-the loop: the first the earlier loop that ended the word line at the freeze (dropped, doc/failures.md
-item 16), the second this one. Their findings, with the test or run that covers each, are
-L1.1-L1.8 and L2.1-L2.8 in doc/design_review.rst.
+Fresh reviewers, each given only the specification and this page as it then stood, broke the
+loops: L1 (a loop that ended the word line at the freeze, dropped), L2 (the isolated loop) and L3
+(this one). Their findings, with the test or run that covers each, are in doc/design_review.rst.
