@@ -1,20 +1,7 @@
 * offset: input offset of the sense amplifier in its column, by bisection on the bitline differential
-* The amplifier on column 0's own devices: 16 bit cells (word lines low, a checkerboard stored),
-* the precharge, the write driver (WEN low, DIN held), the wire estimate, and its out latch with Q's
-* load. Each trial: PREB low precharges the bitlines to vdd and resets the amplifier; PREB rises;
-* a bench current pulse then lowers one bitline by about |vd| (BLB for vd > 0, BL for vd < 0), so
-* the other stays at vdd, as in a read near the offset; both bitlines float when SAE fires, and the
-* latch's kick into its inputs acts on the column's own load. The decision is the sign of SO - SOB
-* 1 ns after SAE. vd is bisected over +-150 mV to a bracket under 0.05 mV; the offset is BL - BLB,
-* measured just before SAE's edge, at the two ends of the last bracket (their mean).
-* Figures: vos_mv (signed, mV) with DIN low; vos_din1_mv, the same with DIN high, and
-* dvos_din_mv, the second less the first (design review L3.13: an unequal load on BL and BLB turns
-* the kick into offset); at vd = +100 mV, t_resolve_ps, SAE at half supply to SOB at half supply,
-* and e_decision_fj, the amplifier's own supply over the decision and the reset on PREB.
-* A bracket that never flips, or an end that does not reach a full swing, prints an error and no
-* offset figure.
-* Sign: vos_mv > 0 means BL must exceed BLB by vos_mv for the amplifier to read a 1.
 
+* vd > 0 lowers BLB by about vd (vd < 0 lowers BL), so a positive offset means BL must exceed BLB
+* by vos_mv for the amplifier to read a 1
 .param vd=0.1 din=0
 * the pulse: 200 ps at a current set from an estimate of the bitline's load (~50 fF); the offset
 * is read from the bitlines themselves, so the estimate only scales vd
@@ -27,7 +14,7 @@ Vsa VSA 0 {vdd}
 Vdb VDB 0 {vdd}
 Vhalf HALF 0 {vdd/2}
 
-* ---- COLUMN 0
+* ---- COLUMN 0: bit cells with their word lines low, precharge, write driver, wire, amplifier, out latch
 XC0 BL BLB 0 VDD 0 bitcell
 XC1 BL BLB 0 VDD 0 bitcell
 XC2 BL BLB 0 VDD 0 bitcell
@@ -75,7 +62,7 @@ CLPREB PREB 0 90f
 VTRIP TRIP 0 PWL(0 0 1.05n 0 1.15n {vdd} 2.15n {vdd} 2.25n 0)
 XBSAN TRIP SAN VDB benchinv wp=1.5 wn=1.25
 XBSAE SAN SAE VDB benchinv wp=8.0 wn=3.0
-XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=0 as=0 pd=0 ps=0
 CWSAE SAE 0 8f
 * the bitline pulse: 0.6 to 0.8 ns, 20 ps edges; the bitlines float from 0.82 ns on
 IBL BL 0 PWL(0 0 0.6n 0 0.62n {ibl} 0.8n {ibl} 0.82n 0)
@@ -116,7 +103,8 @@ let efj = 0
 let tsae = -1
 let tsob = -1
 
-* ---- AT vd = +100 mV, DIN low: resolution and energy over a whole cycle (reset on PREB)
+* ---- AT vd = +100 mV, DIN low: SAE at half supply to SOB at half supply, and the amplifier's own
+* supply over the decision and the reset on PREB
 alterparam din = 0
 alterparam vd = 0.1
 reset
@@ -136,7 +124,10 @@ else
 end
 destroy all
 
-* ---- BISECTION, once with DIN low and once with DIN high
+* ---- BISECTION, once with DIN low and once with DIN high (design review L3.13: an unequal load on
+* BL and BLB turns the latch's kick into offset): vd over +-150 mV to a bracket under 0.05 mV; the
+* decision is SO against SOB 1 ns after SAE, the offset BL - BLB just before SAE's edge at the
+* bracket's two ends (their mean)
 foreach dstate 0 1
   alterparam din = $dstate
   let ok = 1

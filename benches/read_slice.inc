@@ -74,13 +74,26 @@ XR1C12 VDD VDD WL1 VDD 0 bitcell
 XR1C13 VDD VDD WL1 VDD 0 bitcell
 XR1C14 VDD VDD WL1 VDD 0 bitcell
 XR1C15 VDD VDD WL1 VDD 0 bitcell
+* their data, a checkerboard: left to the operating point, with both bitlines at vdd a cell can sit
+* at its metastable point and load its word line differently from read to read (45 mV of the
+* differential at ss_cold, read 1 against read 3)
+.ic v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr0c2.q)=0 v(xr0c2.qb)={vdd} v(xr0c3.q)={vdd} v(xr0c3.qb)=0
++ v(xr0c4.q)=0 v(xr0c4.qb)={vdd} v(xr0c5.q)={vdd} v(xr0c5.qb)=0 v(xr0c6.q)=0 v(xr0c6.qb)={vdd}
++ v(xr0c7.q)={vdd} v(xr0c7.qb)=0 v(xr0c8.q)=0 v(xr0c8.qb)={vdd} v(xr0c9.q)={vdd} v(xr0c9.qb)=0
++ v(xr0c10.q)=0 v(xr0c10.qb)={vdd} v(xr0c11.q)={vdd} v(xr0c11.qb)=0 v(xr0c12.q)=0 v(xr0c12.qb)={vdd}
++ v(xr0c13.q)={vdd} v(xr0c13.qb)=0 v(xr0c14.q)=0 v(xr0c14.qb)={vdd} v(xr0c15.q)={vdd} v(xr0c15.qb)=0
++ v(xr1c1.q)=0 v(xr1c1.qb)={vdd} v(xr1c2.q)={vdd} v(xr1c2.qb)=0 v(xr1c3.q)=0 v(xr1c3.qb)={vdd}
++ v(xr1c4.q)={vdd} v(xr1c4.qb)=0 v(xr1c5.q)=0 v(xr1c5.qb)={vdd} v(xr1c6.q)={vdd} v(xr1c6.qb)=0
++ v(xr1c7.q)=0 v(xr1c7.qb)={vdd} v(xr1c8.q)={vdd} v(xr1c8.qb)=0 v(xr1c9.q)=0 v(xr1c9.qb)={vdd}
++ v(xr1c10.q)={vdd} v(xr1c10.qb)=0 v(xr1c11.q)=0 v(xr1c11.qb)={vdd} v(xr1c12.q)={vdd} v(xr1c12.qb)=0
++ v(xr1c13.q)=0 v(xr1c13.qb)={vdd} v(xr1c14.q)={vdd} v(xr1c14.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 * the macro's other loads: the 15 columns beyond colpair's two (data and replica): 15 precharge
 * blocks (2.42 um of pfet gate each) and 15 amplifiers' reset (five 0.42 um pfets each) on PREB,
-* 15 amplifiers' feet (1.5 um nfet) on SAE, each kind as one device of the same gate area, plus the
+* 15 amplifiers' feet (0.6 um nfet) on SAE, each kind as one device of the same gate area, plus the
 * wire estimates of torsa
 XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=36.3 l=0.15 ad=0 as=0 pd=0 ps=0
 XLSAP VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=0 as=0 pd=0 ps=0
-XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=0 as=0 pd=0 ps=0
+XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=0 as=0 pd=0 ps=0
 CWPREB PREB 0 8f
 CWSAE SAE 0 8f
 CWACCD ACCD 0 4f

@@ -5,6 +5,7 @@ $PYTHON_EXE layout/colpair.py [build/gds/colpair.gds], from the project root. Th
 come from spice/colpair.spice and the devices and sizes from the leaf netlists, so a changed
 netlist is drawn on the next run.
 """
+import math
 import re
 import sys
 from pathlib import Path
@@ -127,41 +128,6 @@ def tap(cell, x, y0, pins, net):
     pins.append((cx, cy, net))
 
 
-# the sense amplifier's cross-coupled pairs where the periphery pattern draws it (see
-# sa_parts): common centroid on one diffusion
-PAIRS = {"sense_amp.XNL": "sense_amp.XNR", "sense_amp.XPL": "sense_amp.XPR"}
-
-
-def matched(cell, x, y0, a, b, pins):
-    """Devices a and b (one source net) as fingers A A B B B B A A between two dummies (A B B A
-    where a quarter width is under 0.42 um). A dummy's gate and both sides are on the end
-    contact's net. Returns the right edge and top."""
-    _, kind, da, ga, src, w, l = a
-    assert (b[1], b[4], b[5], b[6]) == (kind, src, w, l), (a, b)
-    nf = 4 if w / 4 >= 0.42 else 2 if w / 2 >= 0.42 else 1
-    order = {4: "AABBBBAA", 2: "ABBA", 1: "AB"}[nf]
-    drains = {"A": da, "B": b[2]}
-    c = src if order[0] == order[1] else da
-    nets, gates = [c], [c]
-    for f in order:
-        c = drains[f] if c == src else src
-        nets.append(c)
-        gates.append({"A": ga, "B": b[3]}[f])
-    nets = [nets[0]] + nets + [nets[-1]]
-    gates.append(nets[-1])
-    wf = w / nf
-    half = max(PIN, l / 2 + 0.14)
-    xs = [x + SD + 2 * half * i for i in range(len(nets))]
-    box(cell, "diff", x, y0, xs[-1] + SD, y0 + wf)
-    for xc, net in zip(xs, nets):
-        contact_column(cell, xc, y0, wf, pins, net)
-    ypad = y0 + wf + 0.34
-    for xc, net in zip(xs, gates):
-        box(cell, "poly", xc + half - l / 2, y0 - 0.13, xc + half + l / 2, ypad)
-        gate_pad(cell, xc + half, ypad, l, pins, net)
-    return xs[-1] + SD, ypad + 0.19
-
-
 def device_row(cell, devs, y0, vss_tie=True):
     """Ties, nfets, pfets and ties in one row. Returns pins, width and top."""
     pins = []
@@ -170,14 +136,9 @@ def device_row(cell, devs, y0, vss_tie=True):
         tap(cell, x, y0, pins, "VSS")
     psd_right = x + 0.61
     x += 0.81
-    names = {d[0]: d for d in devs}
-    nd = [d for d in devs if d[1] == "n" and d[0] not in PAIRS.values()]
-    pd = [d for d in devs if d[1] == "p" and d[0] not in PAIRS.values()]
-
-    def draw(d, x):
-        if d[0] in PAIRS and PAIRS[d[0]] in names:
-            return matched(cell, x, y0, d, names[PAIRS[d[0]]], pins)
-        return fet(cell, x, y0, d, pins)
+    nd = [d for d in devs if d[1] == "n"]
+    pd = [d for d in devs if d[1] == "p"]
+    draw = lambda d, x: fet(cell, x, y0, d, pins)
     top = y0 + 0.41
     for d in nd:
         x, t = draw(d, x)
@@ -303,216 +264,266 @@ def block(name, devs, tr, plan, ext=None, bus_x=None, width=None):
     return cell, ty, wid
 
 
-# ---- SENSE AMPLIFIER: each cross-coupled pair common centroid (A A B B B B A A, a dummy
-# at each end) on one diffusion, the nfet half below and the pfet half mirrored above;
-# SO and SOB are two short m1 lines between the halves, every other net goes outward ----
-SA_P = 0.50       # least contact pitch of the pairs (the same in both halves: drops line up)
-SA_LINES = (0.95, 1.35)     # the halves' inner m1 lines (local y; diffusions end at y = 0)
+# ---- SENSE AMPLIFIER: mirror-symmetric about the column's middle (the line halfway between
+# the bitline buses); u is the distance from it, the BL side at the left. Bottom up: the
+# foot on the middle, its channel across (VSS below, TAIL above); the bitlines' gate stubs;
+# one n diffusion SOB | XNL | XL | XIL | TAIL | XIR | XR | XNR | SO; the cross-coupling as
+# two m1 lines of one length; a p diffusion a side, each latch pfet on the poly of the nfet
+# below it, the reset pfets beside; the tail's reset pfet on the middle, its channel across,
+# under the PREB bar. The outputs leave down the bitlines' lanes ----
+GC = 0.06         # licon to gate
+EN = 0.125        # diffusion edge to a licon's centre
+HC = 0.085        # half a contact
 
 
-def sa_half(cell, pair, src, ends_l, ends_r, lines, outer, x_pair, pitch):
-    """One half in local coordinates: diffusions from y = -w to 0, inner lines at lines[net]
-    (y > 0), outer tracks at outer[net] (y < 0) and a rail of src between. ends_l/ends_r:
-    devices or ("tap", net) beside the pair, which starts at x_pair in both halves so that
-    their drops to the lines meet. Returns the pins on the lines and on the tracks, the
-    diffusions, the right end and the rail's y."""
-    a, b = pair
-    w, l = a[5] / 4, a[6]
-    inner, out, rail_x = [], [], []
-    wmax = max([w] + [d[5] for d in ends_l + ends_r if d[0] != "tap"] + [0.41])
-    y_rail = -wmax - 0.55
-
-    def drop(x, y_from, net):
-        """li from a contact to its line, rail or track, and the landing there."""
-        if net in lines:
-            y = lines[net]
-            inner.append((x, net))
-        else:
-            y = y_rail if net == src else outer[net]
-        if net == src:
-            rail_x.append(x)
-        up = y > y_from
-        box(cell, "li", x - 0.085, y_from - 0.165 if up else y - 0.085, x + 0.085,
-            y + 0.085 if up else y_from + 0.165)
-        cbox(cell, "mcon", x, y, 0.17)
-        cbox(cell, "m1", x, y, 0.29, 0.23)
-        if net not in lines and net != src:
-            cbox(cell, "m1", x, y, 0.32, 0.26)
-            cbox(cell, "via1", x, y, 0.15)
-            out.append((x, net))
-
-    def column(x, wd, net):
-        n = max(1, int((wd - 0.29) / 0.34) + 1)
-        y0 = round((-wd / 2 - (n - 1) * 0.17) / 0.005) * 0.005
-        for i in range(n):
-            cbox(cell, "licon", x, y0 + 0.34 * i, 0.17)
-        box(cell, "li", x - 0.085, y0 - 0.165, x + 0.085, y0 + 0.34 * (n - 1) + 0.165)
-        drop(x, y0 if net in lines else y0 + 0.34 * (n - 1), net)
-
-    def end(x, d, pair_right):
-        if d[0] == "tap":
-            box(cell, "tap", x, -0.41, x + 0.41, 0)
-            cbox(cell, "licon", x + 0.205, -0.205, 0.17)
-            drop(x + 0.205, -0.205, d[1])
-            if d[1] == src and src in outer:    # the rail onto its track
-                xt = x + 0.205
-                box(cell, "li", xt - 0.085, outer[src] - 0.085, xt + 0.085, y_rail)
-                cbox(cell, "mcon", xt, outer[src], 0.17)
-                cbox(cell, "m1", xt, outer[src], 0.32, 0.26)
-                cbox(cell, "via1", xt, outer[src], 0.15)
-                out.append((xt, src))
-            return x + 0.41, (x, x + 0.41, -0.41)
-        _, kind, dn, gn, sn, wd, ld = d
-        near = lambda n: n in lines or n == src
-        if (pair_right and near(sn) and not near(dn)) or \
-                (not pair_right and near(dn) and not near(sn)):
-            dn, sn = sn, dn     # the inner or the rail's net on the side of the pair
-        xs, xg = x + SD, x + SD + max(PIN, ld / 2 + 0.14)
-        xd = 2 * xg - xs
-        box(cell, "diff", x, -wd, xd + SD, 0)
-        column(xs, wd, sn)
-        column(xd, wd, dn)
-        yp = outer[gn] if gn in outer else y_rail
-        box(cell, "poly", xg - ld / 2, yp, xg + ld / 2, 0.13)
-        cbox(cell, "poly", xg, yp, max(ld, 0.33), 0.27)
-        cbox(cell, "licon", xg, yp, 0.17)
-        cbox(cell, "npc", xg, yp, 0.37)
-        cbox(cell, "li", xg, yp, 0.17, 0.33)
-        cbox(cell, "mcon", xg, yp, 0.17)
-        cbox(cell, "m1", xg, yp, 0.32, 0.26)
-        if gn in outer:
-            cbox(cell, "via1", xg, yp, 0.15)
-            out.append((xg, gn))
-        return xd + SD, (x, xd + SD, -wd)
-
-    diffs = []      # (x1, x2, y1) of every diffusion and tap, for implants and well
-    x = 0.3
-    for d in ends_l:
-        x, r = end(x, d, True)
-        diffs.append(r)
-        x += 0.45
-    assert x <= x_pair + 1e-9
-    x = x_pair
-    # the pair: contacts 0..10 (0 and 10 beyond the dummies), fingers 0..9
-    xc = [x + SD + pitch * i for i in range(11)]
-    t, da, db = src, a[2], b[2]
-    nets = [t, t, da, t, db, t, db, t, da, t, t]
-    box(cell, "diff", x, -w, xc[10] + SD, 0)
-    diffs.append((x, xc[10] + SD, -w))
-    for xi, net in zip(xc, nets):
-        column(xi, w, net)
-    for i in range(10):
-        xg = xc[i] + pitch / 2
-        top = 0.13 if i in (0, 9) else 0.61
-        box(cell, "poly", xg - l / 2, -w - 0.13, xg + l / 2, top)
-        if i in (0, 9):     # dummy: gate, source and drain on the rail's net
-            box(cell, "poly", xg - l / 2, -w - 0.34, xg + l / 2, -w)
-            cbox(cell, "poly", xg, -w - 0.34, 0.33, 0.27)
-            cbox(cell, "licon", xg, -w - 0.34, 0.17)
-            cbox(cell, "npc", xg, -w - 0.34, 0.37)
-            box(cell, "li", xc[i] - 0.085, -w - 0.425, xc[i + 1] + 0.085, -w - 0.255)
-    # gate bars: A fingers 1-2 and 7-8 (gate of a), B fingers 3-6 (gate of b)
-    g2, g3, g6, g7 = (xc[i] + pitch / 2 for i in (2, 3, 6, 7))
-    box(cell, "poly", xc[1] - 0.165, 0.34, g2 + l / 2, 0.61)
-    box(cell, "poly", g3 - l / 2, 0.34, g6 + l / 2, 0.61)
-    box(cell, "poly", g7 - l / 2, 0.34, xc[9] + 0.165, 0.61)
-    box(cell, "npc", xc[1] - 0.185, 0.29, xc[9] + 0.185, 0.66)
-    for xi, net in ((xc[1], a[3]), (xc[5], b[3]), (xc[9], a[3])):
-        cbox(cell, "licon", xi, 0.475, 0.17)
-        drop(xi, 0.475, net)
-    x = xc[10] + SD + 0.45
-    for d in ends_r:
-        x, r = end(x, d, False)
-        diffs.append(r)
-        x += 0.45
-    box(cell, "m1", min(rail_x) - 0.145, y_rail - 0.115, max(rail_x) + 0.145, y_rail + 0.115)
-    return inner, out, diffs, x, y_rail
+def up5(v):
+    """v rounded up to the 5 nm grid."""
+    return math.ceil(round(v / 0.005, 6)) * 0.005
 
 
 def sa_parts(devs):
-    """The sense amplifier's devices by role, or None where the netlist differs from the
+    """The sense amplifier's devices by name, or None where the netlist differs from the
     drawing (then the block is drawn by the periphery pattern)."""
     d = {x[0].split(".")[-1]: x for x in devs}
-    if set(d) != {"XPIL", "XPIR", "XNL", "XNR", "XPL", "XPR", "XNF"}:
+    if set(d) != {"XIL", "XIR", "XNL", "XNR", "XPL", "XPR", "XRL", "XRR", "XXL", "XXR",
+                  "XTR", "XT"}:
         return None
-    ok = all(d[a][4] == d[b][4] and d[a][5:] == d[b][5:] and d[a][5] / 4 >= 0.42
-             for a, b in (("XNL", "XNR"), ("XPL", "XPR")))
+    t = {k: v[2:5] for k, v in d.items()}
+    xl, tail, xr = t["XIL"][0], t["XIL"][2], t["XIR"][0]
+    sob, so, vdd, preb = t["XNL"][0], t["XNR"][0], t["XPL"][2], t["XRL"][1]
+    ok = (t["XIR"][2] == tail and t["XNL"] == (sob, so, xl) and t["XNR"] == (so, sob, xr)
+          and t["XPL"] == (sob, so, vdd) and t["XPR"] == (so, sob, vdd)
+          and t["XRL"] == (sob, preb, vdd) and t["XRR"] == (so, preb, vdd)
+          and t["XXL"] == (xl, preb, vdd) and t["XXR"] == (xr, preb, vdd)
+          and t["XTR"] == (tail, preb, vdd) and t["XT"][0] == tail)
+    pairs = (("XIL", "XIR"), ("XNL", "XNR"), ("XPL", "XPR"), ("XRL", "XRR"), ("XXL", "XXR"))
+    ok = ok and all(d[a][1] == d[b][1] and d[a][5:] == d[b][5:] for a, b in pairs)
+    ok = ok and "".join(d[k][1] for k in ("XIL", "XNL", "XT", "XPL", "XRL", "XXL", "XTR")) \
+        == "nnnpppp"
+    ok = ok and d["XPL"][5] == d["XRL"][5] == d["XXL"][5]
     return d if ok else None
 
 
 def sa_block(name, devs, ext, bus_x, width=None):
-    """The sense amplifier; returns the cell, tracks' y by net, labels [(net, x, y)], width
-    and height."""
+    """The sense amplifier between its bitline buses (bus_x: the buses of its nets); returns
+    the cell, tracks' y by net, labels [(net, x, y, layer)], width and height."""
     d = sa_parts(devs)
     cell = LY.create_cell(name)
-    so, sob = d["XNL"][2], d["XNR"][2]
-    tail, vdd = d["XNL"][4], d["XPL"][4]
-    sae, isob = d["XNF"][3], d["XPIL"][3]
-    bl, blb = d["XPIL"][4], d["XPIR"][4]
-    # outer tracks by slot, the same in every instance (a sense-enable tied to VSS lands
-    # on the VSS track)
-    yn_rail = -max(d["XNL"][5] / 4, d["XNF"][5], 0.41) - 0.55
-    yp_rail = -max(d["XPL"][5] / 4, d["XPIL"][5], d["XPIR"][5], 0.41) - 0.55
-    out_n, out_p = {}, {}
-    for out, yr, slots in ((out_n, yn_rail, ["VSS", sae]), (out_p, yp_rail, [vdd, isob, bl, blb])):
-        for k, net in enumerate(slots):
-            out.setdefault(net, yr - 0.55 - 0.5 * k)
-    y1, y2 = SA_LINES
-    yn = -(yn_rail - 0.55 - 0.5) + 0.4
-    x_pair = 0.3 + max(0.41, 2 * SD + max(PIN, d["XPIL"][6] / 2 + 0.14) * 2) + 0.45
-    pitch = max(SA_P, d["XNL"][6] + 0.30, d["XPL"][6] + 0.30)
-    yp = yn + y1 + y2
-    parts = []
-    for half, pair, src, el, er, lines, out, t in (
-            ("n", (d["XNL"], d["XNR"]), tail, [("tap", "VSS")], [d["XNF"]],
-             {so: y1, sob: y2}, out_n, kdb.DTrans(0, yn)),
-            ("p", (d["XPL"], d["XPR"]), vdd, [d["XPIL"]], [d["XPIR"], ("tap", vdd)],
-             {so: y2, sob: y1}, out_p, kdb.DTrans(kdb.DTrans.M0, 0, yp))):
-        sub = LY.create_cell(f"{name}_{half}")
-        inner, outp, diffs, xr, yr = sa_half(sub, pair, src, el, er, lines, out, x_pair, pitch)
-        cell.insert(kdb.DCellInstArray(sub.cell_index(), t))
-        gy = (lambda v: yn + v) if half == "n" else (lambda v: yp - v)
-        parts.append((half, sub, inner, outp, diffs, xr, out, gy))
-        # implants and well, in the half's own coordinates: the ties (0.41 wide) take the
-        # other implant
-        fets = [x for x in diffs if x[1] - x[0] > 0.42]
-        box(sub, "nsdm" if half == "n" else "psdm", min(x[0] for x in fets) - 0.13,
-            min(x[2] for x in fets) - 0.13, max(x[1] for x in fets) + 0.13, 0.13)
-        for x1, x2, y0 in diffs:
-            if x2 - x1 <= 0.42:
-                box(sub, "psdm" if half == "n" else "nsdm", x1 - 0.13, y0 - 0.13, x2 + 0.13, 0.13)
-    wid = max(p[5] for p in parts) + 0.3
-    wid = max(wid, width or 0)
-    # the well across the whole block, so that it merges with its neighbour's
-    y_low = min(x[2] for x in parts[1][4])
-    box(cell, "nwell", 0, yp - 0.2, wid, yp - y_low + 0.2)
-    ty, labels = {}, []
-    # inner m1 lines
-    for net, yl in ((so, yn + y1), (sob, yn + y2)):
-        xs = [x for p in parts for x, n in p[2] if n == net]
-        if net in bus_x:
-            xs.append(bus_x[net])
-            cbox(cell, "m1", bus_x[net], yl, 0.32, 0.26)
-            cbox(cell, "via1", bus_x[net], yl, 0.15)
-            cbox(cell, "m2", bus_x[net], yl, 0.32, 0.37)
-            ty[net] = [yl]
-        box(cell, "m1", min(xs) - 0.145, yl - 0.115, max(xs) + 0.145, yl + 0.115)
-        labels.append((net, min(xs), yl, "m1lbl"))
-    # outer m2 tracks
-    for half, sub, inner, outp, diffs, xr, out, gy in parts:
-        for net, yl in out.items():
-            xs = [x for x, n in outp if n == net] + ([bus_x[net]] if net in bus_x else [])
-            e = ext.get(net, "")
-            if not xs and not e:
-                continue
-            y = gy(yl)
-            ty.setdefault(net, []).append(y)
-            box(cell, "m2", 0.0 if "L" in e else min(xs) - 0.25, y - TW / 2,
-                wid if "R" in e else max(xs) + 0.25, y + TW / 2)
-            if "L" in e:
-                labels.append((net, 0.15, y, "m2lbl"))
-    height = max(gy(min(out.values())) for *_, out, gy in parts) + 0.5
-    return cell, ty, labels, wid, height
+    bl, blb, tail = d["XIL"][3], d["XIR"][3], d["XIL"][4]
+    vdd, preb, sae, vss = d["XPL"][4], d["XRL"][3], d["XT"][3], d["XT"][4]
+    # per side (-1: left, +1: right): input gate, output node, the latch gate on that side
+    side = {-1: (bl, d["XNL"][2], d["XNL"][3]), 1: (blb, d["XNR"][2], d["XNR"][3])}
+    xc = (bus_x[bl] + bus_x[blb]) / 2
+    X = lambda s, u: xc + s * u
+    wi, li_ = d["XIL"][5:]
+    wn, ln = d["XNL"][5:]
+    wp, lp = d["XPL"][5:]
+    lr, lx = d["XRL"][6], d["XXL"][6]
+    wt, lt = d["XTR"][5:]
+    wf, lf = d["XT"][5:]
+    # ---- u of contacts (c) and gates (g)
+    g1 = up5(HC + GC + li_ / 2)                 # input gate, TAIL at u = 0
+    c1 = up5(g1 + li_ / 2 + GC + HC)            # XL
+    step = c1 + EN                              # the input pair's diffusion ends
+    g2 = up5(c1 + HC + GC + ln / 2 if wn == wi else step + 0.25 + ln / 2)   # latch gate
+    c2 = up5(g2 + max(ln, lp) / 2 + GC + HC)    # output
+    n_out = c2 + EN
+    c1p = g2 - lp / 2 - GC - HC                 # p row: VDD inside the latch pfet
+    g3 = c1p - HC - GC - lx / 2                 # XL's reset gate
+    c0 = g3 - lx / 2 - GC - HC                  # XL
+    g4 = c2 + HC + GC + lr / 2                  # output's reset gate
+    c3 = g4 + lr / 2 + GC + HC                  # VDD
+    p_out = c3 + EN
+    u_sae = up5(wf / 2 + 0.19 + HC)             # SAE contacts at the foot's gate's ends
+    u_pt = up5(u_sae + 0.6)                     # substrate ties beside them
+    u_pp = up5(c3 + 2 * HC + 0.2)               # PREB pads, clear of the VDD contacts
+    lane = {s: abs(bus_x[side[s][1]] - xc) for s in (-1, 1) if side[s][1] in bus_x}
+    assert c0 - HC >= 0.26 and all(abs(v - abs(bus_x[bl] - xc)) < 1e-6 for v in lane.values())
+    # ---- y, bottom up
+    y_vss, y_sae = 0.40, 0.90                   # tracks; the foot's gate on SAE's
+    yfv, yft = y_sae - lf / 2 - GC - HC, y_sae + lf / 2 + GC + HC   # VSS and TAIL licons
+    y_so = y_sae + TRACK                        # output exits
+    # gate stubs: contacts clear of the foot, m3 clear of the outputs' buses below
+    y_bl = up5(max(yft + EN + 0.19 + HC, y_so + 0.67))
+    yn0 = up5(y_bl + HC + 0.19)
+    ynn = yn0 + wn
+    yn1 = yn0 + max(wi, wn)
+    y_pad = up5(ynn + 0.19 + HC)                # latch gates' contacts
+    y_line = {1: y_pad + 0.2, -1: y_pad - 0.2}  # output line by side of its node
+    yp0 = up5(max(yn1 + 0.34 + 0.18, y_pad + 0.62 - wp / 2))
+    yp1 = yp0 + wp
+    yx0 = up5(yp1 + 0.27)                       # the tail's reset pfet
+    yxt = yx0 + EN
+    yb0 = yxt + HC + GC
+    yb1 = yb0 + lt                              # PREB bar
+    yxv = yb1 + GC + HC
+    yx1 = yxv + EN
+    yt0 = yb1 + 0.18                            # well ties
+    yt1 = yt0 + 0.41
+    y_vdd = up5(max(yt1, yx1))
+    y_preb = (yb0 + yb1) / 2
+
+    def licons(x, y0, y1):
+        """A column of licons on a diffusion from y0 to y1, and its li; returns the
+        licons' y."""
+        n = max(1, int((y1 - y0 - 0.29) / 0.34 + 1e-9) + 1)
+        yc0 = round(((y0 + y1) / 2 - 0.17 * (n - 1)) / 0.005) * 0.005
+        ys = [yc0 + 0.34 * i for i in range(n)]
+        for y in ys:
+            cbox(cell, "licon", x, y, 0.17)
+        box(cell, "li", x - HC, ys[0] - HC - 0.08, x + HC, ys[-1] + HC + 0.08)
+        return ys
+
+    def pad(x, y, wpoly, m1=True):
+        """A poly contact with li, and mcon and m1 unless m1 is false."""
+        cbox(cell, "poly", x, y, max(wpoly, 0.33), 0.27)
+        cbox(cell, "licon", x, y, 0.17)
+        cbox(cell, "npc", x, y, 0.37)
+        cbox(cell, "li", x, y, 0.17, 0.34)
+        if m1:
+            cbox(cell, "mcon", x, y, 0.17)
+            cbox(cell, "m1", x, y, 0.32, 0.26)
+
+    def m1_to_m2(x, y):
+        cbox(cell, "mcon", x, y, 0.17)
+        cbox(cell, "m1", x, y, 0.32, 0.26)
+        cbox(cell, "via1", x, y, 0.15)
+
+    def tap_at(x, y0, kind):
+        box(cell, "tap", x - 0.205, y0, x + 0.205, y0 + 0.41)
+        cbox(cell, "licon", x, y0 + 0.205, 0.17)
+        box(cell, "psdm" if kind == "p" else "nsdm", x - 0.33, y0 - 0.125, x + 0.33,
+            y0 + 0.535)
+
+    def licon_row(y, w):
+        """A row of licons across a diffusion w wide on the middle, and its li."""
+        n = max(1, int((w - 0.29) / 0.34 + 1e-9) + 1)
+        xs = [xc + 0.34 * (i - (n - 1) / 2) for i in range(n)]
+        for x in xs:
+            cbox(cell, "licon", x, y, 0.17)
+        box(cell, "li", xs[0] - HC - 0.08, y - HC, xs[-1] + HC + 0.08, y + HC)
+
+    # ---- FOOT: VSS below its gate, TAIL above, the gate's contacts at both ends;
+    # substrate ties beside
+    box(cell, "diff", X(-1, wf / 2), yfv - EN, X(1, wf / 2), yft + EN)
+    box(cell, "nsdm", X(-1, wf / 2) - 0.125, yfv - EN - 0.125, X(1, wf / 2) + 0.125,
+        yft + EN + 0.125)
+    licon_row(yfv, wf)
+    licon_row(yft, wf)
+    box(cell, "li", xc - HC, y_vss - HC, xc + HC, yfv)
+    box(cell, "poly", X(-1, u_sae), y_sae - lf / 2, X(1, u_sae), y_sae + lf / 2)
+    for s in (-1, 1):
+        pad(X(s, u_sae), y_sae, 0.33)
+        cbox(cell, "via1", X(s, u_sae), y_sae, 0.15)
+        tap_at(X(s, u_pt), yfv - 0.205, "p")
+        box(cell, "li", X(s, u_pt) - HC, y_vss - HC, X(s, u_pt) + HC, yfv + HC + 0.08)
+    for x in (X(-1, u_pt), xc, X(1, u_pt)):
+        m1_to_m2(x, y_vss)
+    box(cell, "m1", X(-1, u_pt) - 0.16, y_vss - 0.13, X(1, u_pt) + 0.16, y_vss + 0.13)
+    # ---- N ROW: the input pair 'wi' wide about TAIL, the latch nfets 'wn' wide outside
+    box(cell, "diff", X(-1, step), yn0, X(1, step), yn0 + wi)
+    for s in (-1, 1):
+        box(cell, "diff", X(s, step), yn0, X(s, n_out), ynn)
+    box(cell, "nsdm", X(-1, n_out) - 0.125, yn0 - 0.125, X(1, n_out) + 0.125, yn1 + 0.125)
+    licons(xc, yn0, yn0 + wi)
+    # TAIL: one li line on the middle from the foot to the tail's reset pfet
+    box(cell, "li", xc - HC, yft, xc + HC, yxt + HC)
+    yj = yn1 + 0.1                              # XL's li steps in to the p row's contact
+    ty = {}
+    for s in (-1, 1):
+        gate, out, cross = side[s]
+        # input gate: a stub down to its contact, m2 out to the bitline's bus
+        xg = X(s, g1)
+        box(cell, "poly", xg - li_ / 2, y_bl, xg + li_ / 2, yn0 + wi + 0.13)
+        pad(xg, y_bl, li_)
+        cbox(cell, "via1", xg, y_bl, 0.15)
+        xb = bus_x[gate]
+        box(cell, "m2", min(xg, xb) - 0.25, y_bl - TW / 2, max(xg, xb) + 0.25, y_bl + TW / 2)
+        ty[gate] = [y_bl]
+        # XL (XR): n contact, li up and in to the p row's
+        ys = licons(X(s, c1), yn0, yn0 + wi)
+        box(cell, "li", X(s, c1) - HC, ys[-1], X(s, c1) + HC, yj + HC)
+        box(cell, "li", min(X(s, c0), X(s, c1)) - HC, yj - HC, max(X(s, c0), X(s, c1)) + HC,
+            yj + HC)
+        box(cell, "li", X(s, c0) - HC, yj - HC, X(s, c0) + HC, yp0 + wp / 2)
+        # the latch gate: one poly from the n row to the p row, its contact between
+        xg = X(s, g2)
+        ysw = (yn1 + yp0) / 2
+        box(cell, "poly", xg - ln / 2, yn0 - 0.13, xg + ln / 2, ysw)
+        box(cell, "poly", xg - lp / 2, ysw, xg + lp / 2, yp1 + 0.13)
+        pad(xg, y_pad, ln, m1=False)
+        # the output: n contact up to the p contact, down to its exit
+        ys = licons(X(s, c2), yn0, ynn)
+        y_lo = y_so - HC if out in bus_x else ys[0]
+        box(cell, "li", X(s, c2) - HC, y_lo, X(s, c2) + HC, yp0 + wp / 2)
+        if out in bus_x:
+            m1_to_m2(X(s, c2), y_so)
+            xb = bus_x[out]
+            box(cell, "m2", min(X(s, c2), xb) - 0.25, y_so - TW / 2, max(X(s, c2), xb) + 0.25,
+                y_so + TW / 2)
+            ty[out] = [y_so]
+    # ---- CROSS-COUPLING: each output's line from its node over to the other side's gate
+    # contact; both lines of one length on m1, one a contact's pitch above the other
+    for s in (-1, 1):
+        out = side[s][1]
+        yl = y_line[s]
+        xg, xo = X(-s, g2), X(s, c2)
+        box(cell, "li", xg - HC, min(yl, y_pad) - HC, xg + HC, max(yl, y_pad) + HC)
+        cbox(cell, "mcon", xg, yl, 0.17)
+        cbox(cell, "mcon", xo, yl, 0.17)
+        box(cell, "m1", min(xg, xo) - 0.145, yl - 0.115, max(xg, xo) + 0.145, yl + 0.115)
+    # ---- P ROW: XL | XXL | VDD | XPL | SOB | XRL | VDD a side, mirrored
+    for s in (-1, 1):
+        box(cell, "diff", X(s, c0 - EN), yp0, X(s, p_out), yp1)
+        for u in (c0, c1p, c2, c3):
+            licons(X(s, u), yp0, yp1)
+        for u in (c1p, c3):                     # VDD up to the strap
+            box(cell, "li", X(s, u) - HC, yp0 + wp / 2, X(s, u) + HC, y_vdd + HC)
+            cbox(cell, "mcon", X(s, u), y_vdd, 0.17)
+        for u, lg in ((g3, lx), (g4, lr)):      # reset gates up to the PREB bar
+            box(cell, "poly", X(s, u) - lg / 2, yp0 - 0.13, X(s, u) + lg / 2, yb1)
+        # PREB contacts at the bar's ends
+        pad(X(s, u_pp), y_preb, 0.33)
+        cbox(cell, "via1", X(s, u_pp), y_preb, 0.15)
+        # well tie on the inner VDD contact's li
+        tap_at(X(s, c1p), yt0, "n")
+    box(cell, "poly", X(-1, u_pp), yb0, X(1, u_pp), yb1)
+    # the tail's reset pfet: TAIL below the bar, VDD above
+    box(cell, "diff", xc - wt / 2, yx0, xc + wt / 2, yx1)
+    box(cell, "psdm", X(-1, p_out) - 0.125, yp0 - 0.125, X(1, p_out) + 0.125, yp1 + 0.125)
+    box(cell, "psdm", xc - wt / 2 - 0.125, yp0 - 0.125, xc + wt / 2 + 0.125, yx1 + 0.125)
+    for y in (yxt, yxv):
+        cbox(cell, "licon", xc, y, 0.17)
+        cbox(cell, "li", xc, y, 0.33, 0.17)
+    box(cell, "li", xc - HC, yxv - HC, xc + HC, y_vdd + HC)
+    cbox(cell, "mcon", xc, y_vdd, 0.17)
+    box(cell, "m1", X(-1, c3) - 0.16, y_vdd - 0.13, X(1, c3) + 0.16, y_vdd + 0.13)
+    for u in (-c3, 0, c3):
+        cbox(cell, "via1", xc + u, y_vdd, 0.15)
+    box(cell, "nwell", X(-1, p_out) - 0.18, yp0 - 0.18, X(1, p_out) + 0.18, yt1 + 0.18)
+    # ---- TRACKS (m2): VSS, SAE, PREB, VDD; a sense-enable on VSS goes down to its track
+    if sae == vss:
+        for s in (-1, 1):
+            box(cell, "m2", X(s, u_sae) - 0.16, y_vss, X(s, u_sae) + 0.16, y_sae + 0.185)
+    pins = {vss: [X(-1, u_pt), X(1, u_pt)], sae: [X(-1, u_sae), X(1, u_sae)],
+            preb: [X(-1, u_pp), X(1, u_pp)],
+            vdd: [X(-1, c3), X(1, c3)]}
+    wid = max([width or 0, X(1, u_pp) + 0.6] + [bus_x[n] + 0.5 for n in pins if n in bus_x])
+    labels = []
+    for net, y in ((vss, y_vss), (sae, y_sae), (preb, y_preb), (vdd, y_vdd)):
+        if net == vss and y == y_sae:
+            continue
+        xs = pins[net] + ([bus_x[net]] if net in bus_x else [])
+        e = ext.get(net, "")
+        x1 = 0.0 if "L" in e else min(xs) - 0.25
+        x2 = wid if "R" in e else max(xs) + 0.25
+        if net == sae:      # as far right as left, so both outputs' buses cross it
+            x2 = max(x2, 2 * xc - x1)
+        box(cell, "m2", x1, y - TW / 2, x2, y + TW / 2)
+        ty[net] = [y]
+        if "L" in e:
+            labels.append((net, 0.15, y, "m2lbl"))
+    return cell, ty, labels, wid, y_vdd + TW / 2 + 0.2
 
 
 # ---- PRECHARGE: both pull-ups and the equaliser on one diffusion, the equaliser's channel
@@ -583,8 +594,9 @@ def pre_block(name, devs, ext, bus_x, width=None):
     cbox(cell, "via1", xp, y_p, 0.15)
     wid = max(xt + 0.6, width or 0)
     e = ext.get(preb, "")
-    box(cell, "m2", 0.0 if "L" in e else xp - 0.25, y_p - TW / 2, wid if "R" in e else xp + 0.25,
-        y_p + TW / 2)
+    xs = [xp] + ([bus_x[preb]] if preb in bus_x else [])
+    box(cell, "m2", 0.0 if "L" in e else min(xs) - 0.25, y_p - TW / 2,
+        wid if "R" in e else max(xs) + 0.25, y_p + TW / 2)
     ty[preb] = [y_p]
     if "L" in e:
         labels.append((preb, 0.15, y_p, "m2lbl"))
@@ -807,8 +819,18 @@ def main(out):
         for leaf in ROWS:
             for n in {d[k] for d in blocks.get((s, leaf), []) for k in (2, 3, 4)}:
                 seen[n] = seen.get(n, 0) + 1
+        # the sense amplifier's outputs run down to the out latch in the lanes of the
+        # bitlines above it, each under its own side's, so both see one wire
+        sa = sa_parts(blocks.get((s, "sense_amp"), []))
+        lanes = {sa["XNL"][2]: bus[s][sa["XIL"][3]], sa["XNR"][2]: bus[s][sa["XIR"][3]]} \
+            if sa else {}
+        k = 0
         for n in sorted(n for n, k in seen.items() if k > 1 and n not in bus[s]):
-            bus[s][n] = W + 0.6 + 0.7 * (len(bus[s]) - 4)
+            if n in lanes:
+                bus[s][n] = lanes[n]
+            else:
+                bus[s][n] = W + 0.6 + 0.7 * k
+                k += 1
 
     # ---- PERIPHERY ROWS: slots for the supplies, the nets both blocks share, then the
     # rest of each block side by side; shared nets run across, the data block's ports to

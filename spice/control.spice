@@ -52,7 +52,7 @@ XL1P L1   RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XL1N L1   RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XL2P L2   L1    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XL2N L2   L1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0 as=0 pd=0 ps=0
+XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0 as=0 pd=0 ps=0
 XLP1 LDN  L2    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XLP2 LDN  ACC   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XLN1 LDN  L2    LDS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.6 ps=0.3
@@ -82,9 +82,9 @@ XSP5 SAE  SAN  VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=1
 XSN5 SAE  SAN  VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 * ---- KILL = TRIPS two stages on: ends the word lines in the predecoder's gate and the replica's
 * copy of it
-XK1P KTB  TRIPS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XK1N KTB  TRIPS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XKP  KILL KTB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XK1P KTB  TRIPS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XK1N KTB  TRIPS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XKP  KILL KTB VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XKN  KILL KTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 * ---- D2: the reset, a read's SAE or a write's trip, through slow stages (l 0.35) that outlast
 * the sense amplifier's resolution and the output latch's capture at every corner

@@ -9,8 +9,8 @@ XIL XL BL  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.25 as=0.29 pd=0.25 
 XIR XR BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.25 as=0.29 pd=0.25 ps=2.29
 * ---- LATCH
 * nfets 1.0 x 0.4 um: at minimum length their mismatch doubled the offset sigma (23 mV at tt)
-XNL SOB SO  XL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.4 ad=0.29 as=0.125 pd=2.58 ps=0.25
-XNR SO  SOB XR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.4 ad=0.29 as=0.125 pd=2.58 ps=0.25
+XNL SOB SO  XL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.25 pd=4.58 ps=0.25
+XNR SO  SOB XR VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.25 pd=4.58 ps=0.25
 XPL SOB SO  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.122 pd=0.71 ps=1.42
 XPR SO  SOB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.122 pd=0.71 ps=1.42
 * ---- RESET: outputs, stack nodes and tail to VDD while PREB is low (between accesses); on PREB,
@@ -26,5 +26,5 @@ XXR XR  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=
 * 48 mV more differential (tt, schematic)
 XTR TAIL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- FOOT
-XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends sense_amp

@@ -112,19 +112,20 @@ the march and holds it to this table. "Prototype" is the first cut of this loop'
 march on the schematic (`signoff sim signoff/torsa.toml march --corner tt --schematic`, then
 `python3 tools/energy.py`): 4.11 pJ. The old loop measured 6.72 pJ (.ci/run of f92f790).
 
-| block (supply) | what swings each read | C x V x swing | prototype, pJ | budget, pJ |
-|---|---|---|---|---|
-| sense amplifiers (16) | SO or SOB to 0 (~7 fF), the other side's dip, XL and XR to 0 (~3.5 fF each), TAIL to 0 and back through the input pair | ~45 fJ each | 1.08 | 0.70 |
-| control: SAE | 16 x (foot 1.5 + 4 x 0.42 um) + 8 fF wire + driver, ~78 fF; SAN, TRIPS, SEN | 78 fF x 1.8 V x 1.8 V | 0.47 | 0.30 |
-| control: PREB | 17 x 2.42 um + 8 fF wire, ~58 fF | 58 fF x 1.8 x 1.8 | 0.23 | 0.15 |
-| control: ACCD, lead, RWLEN, KILL | ACCD ~25 fF, KILL ~35 fF, RWLEN ~8 fF | 68 fF x 1.8 x 1.8 | 0.27 | 0.15 |
-| control: D1, pulse, access latch, D2 | long-channel delay stages and the latch | | 0.27 | 0.12 |
-| out latches and Q | 8 rising Q x 13.5 fF; one latch node rising per bit (~2.5 fF) | 0.35 + 0.13 | 0.57 | 0.42 |
-| row decoder and word line | X10B 6, P10 34, ROWB 16, WL 44 fF; address stages | 100 fF x 1.8 x 1.8 + 0.05 | 0.37 | 0.26 |
-| replica trim and replica word lines | RX 3, RP 20, RRB 20 fF, RWL at code 1 ~26 fF | 69 fF x 1.8 x 1.8 | 0.27 | 0.18 |
-| precharge: bitlines and RBL | 16 x C_BL (~35 fF drawn) x 1.8 V x (0.30 V read swing + 0.03 V kick left) + RBL's swing | 0.34 + RBL | 0.21 | 0.22 |
-| flip-flops and clock gate | CLK into 6 registers and their clock inverters, address bits | | 0.36 | 0.20 |
-| total | | | 4.11 | 2.70 |
+| block (make energy) | what swings each read | C x V x swing | budget, pJ |
+|---|---|---|---|
+| sense amplifiers | 16 x: SO or SOB to 0, XL, XR and TAIL to 0, all restored on PREB | 16 x ~25 fF x 1.8 x 1.8 | 0.90 |
+| control | SAE (16 feet and wire, ~60 fF), PREB (17 precharges and 16 amplifiers' resets, ~60 fF), ACCD, KILL, RWLEN, TRIPS, SAN, the access latch and D1, D2 | ~170 fF x 1.8 x 1.8 | 0.55 |
+| out latches | 8 rising Q x 13.5 fF; one latch node a bit | 8 x 13.5 fF + 16 x 3 fF, x 1.8 x 1.8 | 0.40 |
+| row decoder | X10B, P10, ROWB, WL (~100 fF), address stages | ~110 fF x 1.8 x 1.8 | 0.30 |
+| replica trim | RX, RP, RRB and the replica word lines at code 1 (~70 fF) | ~70 fF x 1.8 x 1.8 | 0.15 |
+| precharge | 16 x C_BL (~25 fF) x 1.8 V x the low bitline's swing (~0.5 V), and RBL (~25 fF x 1.8 x 1.8) | 0.36 + 0.08 | 0.25 |
+| flip-flops | CLK into 6 registers, their clock inverters and the address bits | | 0.10 |
+| clock gate | CLK into the gate (the data registers' clock stays low in a read) | | 0.03 |
+| write drivers | nothing in a read (WEN low) | | 0.01 |
+| bit cells | nothing but the read cell's current (counted in the precharge's restore) | | 0.01 |
+| replica cells | likewise | | 0.00 |
+| total | | | 2.70 |
 
 The levers, block by block: a smaller amplifier at the same offset sigma (the pair by the kit's
 mismatch: sigma(Vt) ~4.2 mV for 2.0 x 0.5 um, ~21 mV at 1.0 x 0.15 um, 40 seeds at tt); SAE's
