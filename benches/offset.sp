@@ -61,7 +61,7 @@ CLPREB PREB 0 90f
 * area, and the wire
 VTRIP TRIP 0 PWL(0 0 1.05n 0 1.15n {vdd} 2.15n {vdd} 2.25n 0)
 XBSAN TRIP SAN VDB benchinv wp=1.5 wn=1.25
-XBSAE SAN SAE VDB benchinv wp=8.0 wn=3.0
+XBSAE SAN SAE VDB benchinv wp=5.0 wn=2.0
 XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=0 as=0 pd=0 ps=0
 CWSAE SAE 0 8f
 * the bitline pulse: 0.6 to 0.8 ns, 20 ps edges; the bitlines float from 0.82 ns on

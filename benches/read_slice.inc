@@ -88,10 +88,10 @@ XR1C15 VDD VDD WL1 VDD 0 bitcell
 + v(xr1c10.q)={vdd} v(xr1c10.qb)=0 v(xr1c11.q)=0 v(xr1c11.qb)={vdd} v(xr1c12.q)={vdd} v(xr1c12.qb)=0
 + v(xr1c13.q)=0 v(xr1c13.qb)={vdd} v(xr1c14.q)={vdd} v(xr1c14.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 * the macro's other loads: the 15 columns beyond colpair's two (data and replica): 15 precharge
-* blocks (2.42 um of pfet gate each) and 15 amplifiers' reset (five 0.42 um pfets each) on PREB,
+* blocks (1.62 um of pfet gate each) and 15 amplifiers' reset (five 0.42 um pfets each) on PREB,
 * 15 amplifiers' feet (0.6 um nfet) on SAE, each kind as one device of the same gate area, plus the
 * wire estimates of torsa
-XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=36.3 l=0.15 ad=0 as=0 pd=0 ps=0
+XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=24.3 l=0.15 ad=0 as=0 pd=0 ps=0
 XLSAP VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=0 as=0 pd=0 ps=0
 XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=0 as=0 pd=0 ps=0
 CWPREB PREB 0 8f

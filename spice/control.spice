@@ -48,15 +48,15 @@ XVN RWLEN ACCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * NAND2 and SAE driver at their fanouts, so the data word line starts the trip's path to SAE after
 * the replica's and the differential is the replica's discharge at every corner; ACCD falls two
 * stages after the reset
-XL1P L1   RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XL1N L1   RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XL2P L2   L1    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XL2N L2   L1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0 as=0 pd=0 ps=0
-XLP1 LDN  L2    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XLP2 LDN  ACC   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XLN1 LDN  L2    LDS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.6 ps=0.3
-XLN2 LDS  ACC   VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=0.3 ps=2.6
+XL1P L1   RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
+XL1N L1   RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XL2P L2   L1    VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
+XL2N L2   L1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=0 as=0 pd=0 ps=0
+XLP1 LDN  L2    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XLP2 LDN  ACC   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XLN1 LDN  L2    LDS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.6 ps=0.3
+XLN2 LDS  ACC   VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=0.3 ps=4.6
 XDP  ACCD LDN   VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.6 ps=7.6
 XDN  ACCD LDN   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 * ACCD carries four predecoder gates (~12 fF) and ~30 um of wire; this gate load brings it to a
@@ -77,9 +77,9 @@ XSP1 SAN  TRIPS VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=
 XSP2 SAN  SEN   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XSN1 SAN  TRIPS SN  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.36 pd=5.6 ps=0.3
 XSN2 SN   SEN   VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.36 as=0.73 pd=0.3 ps=5.6
-* 16 sense amplifiers' feet (1.5 um each) and ~45 um of wire
-XSP5 SAE  SAN  VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XSN5 SAE  SAN  VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
+* 16 sense amplifiers' feet (0.6 um each) and ~45 um of wire
+XSP5 SAE  SAN  VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XSN5 SAE  SAN  VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * ---- KILL = TRIPS two stages on: ends the word lines in the predecoder's gate and the replica's
 * copy of it
 XK1P KTB  TRIPS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -15,6 +15,6 @@ XPR2 QBI QI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.061 as=0.122 pd=0
 XNR1 QBI QI  NR  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.053 pd=1.42 ps=0.25
 XNR2 NR  SO  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.053 as=0.122 pd=0.25 ps=1.42
 * ---- Q DRIVER: 10 fF and the output wire
-XPQ Q QBI VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XNQ Q QBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPQ Q QBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNQ Q QBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends out_latch
