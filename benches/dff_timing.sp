@@ -1,17 +1,4 @@
 * dff_timing: setup and hold of the macro's inputs, for the datasheet's input timing
-* Two registers as they sit in the macro, on one input from a bench inverter (100 ps edges): an
-* address register (A, CS and WE) on CLK, and a data register on the clock gate's DCLK (a write
-* cycle: CS and WE high). CLK comes from a clock inverter sized for the macro's CLK net (~60 fF),
-* each Q carries ~11 fF. Times are against CLK at the macro's pin. A first edge at 1 ns sets Q to
-* the old datum; the
-* edge under test is at 3 ns. Setup: the latest D change before that edge for which Q takes the
-* new datum no more than 10% later than with D settled 1 ns early. Hold: the earliest change of D
-* back to the old datum after the edge for which Q still takes the new datum within that 10%.
-* Both by bisection to 1 ps, for each direction of the datum. Printed, the larger of the two
-* directions: setup_ps and hold_ps of A, CS and WE, d_setup_ps and d_hold_ps of D (a negative
-* time means the input may change on the other side of the edge), input_setup_ps and input_hold_ps
-* (the larger of the two registers'), clk_to_q_ps (the address register, D settled).
-* Times are from half-supply crossings.
 .param tclk = 3n
 .param ta = 2n tb = 10n
 .param va = 0 vb = 1 vc = 1
@@ -28,10 +15,12 @@ XNC CK CN 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
 VCN CN 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd} {tclk-0.05n} {vdd} {tclk+0.05n} 0)
 VDN DN 0 PWL(0 {vdd*(1-va)} {ta-0.05n} {vdd*(1-va)} {ta+0.05n} {vdd*(1-vb)} {tb-0.05n} {vdd*(1-vb)} {tb+0.05n} {vdd*(1-vc)})
 
-* THE REGISTERS AND THEIR LOADS
+* THE REGISTERS AND THEIR LOADS: an address register (A, CS and WE) on CLK, and a data register
+* behind its hold delay on the clock gate's DCLK (a write cycle: CS and WE high)
 XFF DI CK Q VDD 0 dff
 XCG CK VDD VDD DCLK VDD 0 icg
-XFD DI DCLK QD VDD 0 dff
+XDH DI DID VDD 0 dhold
+XFD DID DCLK QD VDD 0 dff
 * the other 20 registers and the control on CLK, ~55 fF; the other 15 data registers on DCLK
 CCK CK 0 55f
 CDCK DCLK 0 33f
@@ -40,6 +29,12 @@ CQD QD 0 11f
 
 .control
 set num_threads=1
+* ---- SETUP AND HOLD against CLK at the pin, from half-supply crossings: a first edge at 1 ns sets
+* Q to the old datum, the edge under test is at 3 ns. Setup: the latest D change before it for
+* which Q takes the new datum no more than 10% later than with D settled 1 ns early; hold: the
+* earliest change back to the old datum after it for which Q still does. Both by bisection to 1 ps,
+* for each direction of the datum, the larger printed (a negative time: the input may change on
+* the other side of the edge)
 * every loop vector is made here, before the first analysis, so it lives in the const plot
 let lo = 0
 let hi = 0

@@ -1,8 +1,9 @@
 * offset_drawn: input offset of the sense amplifier inside the drawn column pair, by bisection on the bitline differential
 .param vd=0.1
-* the pulse: 200 ps at a current set from the drawn bitline's load (bench cratio: 23 fF, its input
-* gate besides); the offset is read from the bitlines themselves, so the estimate only scales vd
-.param cest=25f tw=0.2n
+* the pulse: 200 ps at a current set from the drawn bitline's load (bench cratio on the extraction:
+* 17.5 fF at tt, its input gate besides); the offset is read from the bitlines themselves, so the
+* estimate only scales vd
+.param cest=19f tw=0.2n
 .param ibl={cest*max(-vd, 0)/tw} iblb={cest*max(vd, 0)/tw}
 
 * ---- SUPPLIES: the macro's and the bench drivers'

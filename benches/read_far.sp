@@ -1,8 +1,4 @@
 * read_far: the read slice with a data column at the far end of the word lines (design review L2.4)
-* The replica and column 0 stay at the near end; the cycles are bench read's (two writes, three
-* reads at 200 MHz). Figures: dv_far_mv and dv_near_mv, |BL - BLB| of the far column and of column 0
-* when SAE crosses half supply, the smallest of the three reads; wl_far_delay_ps, the word line's
-* half-supply rise at the far column after the near end; far_reads_correct, of 3.
 .include $ROOT/trim/codes.sp
 .param t0 = {trim_code - 2*floor(trim_code/2)}
 .param t1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
@@ -85,6 +81,10 @@ CQF QF 0 12f
 
 .control
 set num_threads=1
+* ---- FIGURES: The replica and column 0 stay at the near end; the cycles are bench read's (two
+* writes, three reads at 200 MHz). Figures: dv_far_mv and dv_near_mv, |BL - BLB| of the far column
+* and of column 0 when SAE crosses half supply, the smallest of the three reads; wl_far_delay_ps,
+* the word line's half-supply rise at the far column after the near end; far_reads_correct, of 3.
 save v(clk) v(sae) v(half) v(xfar.bl) v(xfar.blb) v(qf) v(bl0) v(blb0) v(wl0) v(wl0f) v(wl1) v(wl1f)
 tran 5p 29n 0 20p
 let f10 = v(xfar.bl) - v(xfar.blb)

@@ -1,7 +1,4 @@
-* read slice of TORSA, shared by the read and trim_step benches: bench drivers, the read path
-* (registers, control, decoder, replica trim, the drawn column pair), full rows on WL0 and WL1
-* and the macro's loads. The deck gives the sources CLK_n, CS_n, WE_n, A0_n..A3_n, T0_n..T2_n and D0
-* (column 0's registered write data).
+* read slice of TORSA, shared by the read, read_far and trim_step benches
 * SUPPLIES: the macro's, and a separate bench supply for the input drivers
 Vdd VDD 0 {vdd}
 Vbench VB 0 {vdd}

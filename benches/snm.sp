@@ -1,12 +1,11 @@
 * snm: read static noise margin of the bit cell (butterfly of one cell, word line and both bitlines at vdd)
-* One instance: mismatch is drawn per device, so both halves of the butterfly must come from the
-* same cell. Each storage node is driven in turn through a resistor tied to its flattened name
-* (xc.q, xc.qb): 1 mOhm forces the node, 1 TOhm leaves it free (1e12 Ohm at 1.98 V is 2 pA,
-* far below the cell's currents). The other node is read as the driven node sweeps 0..vdd.
-* measure/snm.py (the bench's post script) finds the largest square in each lobe.
 Vdd VDD 0 {vdd}
-* ports BL BLB WL VDD VSS: a read, word line and both bitlines held at vdd
+* ---- THE CELL: one instance, since mismatch is drawn per device and both halves of the butterfly
+* must come from the same cell; a read, word line and both bitlines held at vdd
 Xc VDD VDD VDD VDD 0 bitcell
+* each storage node driven in turn through a resistor tied to its flattened name: 1 mOhm forces
+* it, 1 TOhm leaves it free (2 pA at 1.98 V, far below the cell's currents); measure/snm.py finds
+* the largest square in each lobe
 Vq srcq 0 0
 Rq srcq xc.q 1e-3
 Vqb srcqb 0 0

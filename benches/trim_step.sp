@@ -1,8 +1,4 @@
 * trim_step: design review R4's step, on the read slice
-* Rows 0 and 1 are written (a 1 and a 0) and read at the corner's trim code; the code moves to the
-* next slower one (to code 6 at code 7) in a deselected cycle, and both rows are read again.
-* Figure: trim_step_pct, the change of the differential (dv_sae_mv's measure, the smaller of each
-* pair's two reads) from the faster code to the slower, in percent of the faster code's.
 .include $ROOT/trim/codes.sp
 .param c2 = {trim_code < 7 ? trim_code + 1 : 6}
 .param t0 = {trim_code - 2*floor(trim_code/2)}
@@ -34,6 +30,11 @@ XBD0 D0_n D0 VB benchinv
 
 .control
 set num_threads=1
+* ---- THE STEP: Rows 0 and 1 are written (a 1 and a 0) and read at the corner's trim code; the
+* code moves to the next slower one (to code 6 at code 7) in a deselected cycle, and both rows are
+* read again. Figure: trim_step_pct, the change of the differential (dv_sae_mv's measure, the
+* smaller of each pair's two reads) from the faster code to the slower, in percent of the faster
+* code's.
 save v(bl0) v(blb0) v(sae) v(half) v(code1) v(code2)
 tran 5p 34n 0 20p
 let d10 = v(bl0) - v(blb0)

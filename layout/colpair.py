@@ -281,6 +281,66 @@ def up5(v):
     return math.ceil(round(v / 0.005, 6)) * 0.005
 
 
+def licons(cell, x, y0, y1):
+    """A column of licons on a diffusion from y0 to y1, and its li; returns the licons' y."""
+    n = max(1, int((y1 - y0 - 0.29) / 0.34 + 1e-9) + 1)
+    yc0 = round(((y0 + y1) / 2 - 0.17 * (n - 1)) / 0.005) * 0.005
+    ys = [yc0 + 0.34 * i for i in range(n)]
+    for y in ys:
+        cbox(cell, "licon", x, y, 0.17)
+    box(cell, "li", x - HC, ys[0] - HC - 0.08, x + HC, ys[-1] + HC + 0.08)
+    return ys
+
+
+def pad(cell, x, y, wpoly, m1=True):
+    """A poly contact with li, and mcon and m1 unless m1 is false."""
+    cbox(cell, "poly", x, y, max(wpoly, 0.33), 0.27)
+    cbox(cell, "licon", x, y, 0.17)
+    cbox(cell, "npc", x, y, 0.37)
+    cbox(cell, "li", x, y, 0.17, 0.34)
+    if m1:
+        cbox(cell, "mcon", x, y, 0.17)
+        cbox(cell, "m1", x, y, 0.32, 0.26)
+
+
+def m1_to_m2(cell, x, y):
+    cbox(cell, "mcon", x, y, 0.17)
+    cbox(cell, "m1", x, y, 0.32, 0.26)
+    cbox(cell, "via1", x, y, 0.15)
+
+
+def tap_at(cell, x, y0, kind):
+    """A substrate (p) or well (n) tie, 0.41 square, its lower edge at y0."""
+    box(cell, "tap", x - 0.205, y0, x + 0.205, y0 + 0.41)
+    cbox(cell, "licon", x, y0 + 0.205, 0.17)
+    box(cell, "psdm" if kind == "p" else "nsdm", x - 0.33, y0 - 0.125, x + 0.33,
+        y0 + 0.535)
+
+
+def cross_lines(cell, xc, c, g, y_pad):
+    """A latch's cross-coupling about the middle xc: each node's line (u = +-c) over to the
+    other side's gate contact (u = -+g, at y_pad). On m1, above the contacts on the node's
+    half and below them on the gate's, so that both lines see one surrounding; at the middle
+    the left node's line passes under the other on li. The middle must be free of li."""
+    yh, yl, dl = y_pad + 0.2, y_pad - 0.2, 0.4
+    assert g - dl > 0.36 - 1e-6
+    hline = lambda x1, x2, y: box(cell, "m1", x1, y - 0.115, x2, y + 0.115)
+    for s in (-1, 1):
+        xo, xg = xc + s * c, xc - s * g
+        box(cell, "li", xg - HC, yl - HC, xg + HC, y_pad + HC)
+        cbox(cell, "mcon", xg, yl, 0.17)
+        cbox(cell, "mcon", xo, yh, 0.17)
+    hline(xc - 0.115, xc + c + 0.145, yh)
+    box(cell, "m1", xc - 0.115, yl - 0.115, xc + 0.115, yh + 0.115)
+    hline(xc - g - 0.145, xc + 0.115, yl)
+    hline(xc - c - 0.145, xc - dl + 0.145, yh)
+    hline(xc + dl - 0.145, xc + g + 0.145, yl)
+    cbox(cell, "mcon", xc - dl, yh, 0.17)
+    cbox(cell, "mcon", xc + dl, yl, 0.17)
+    box(cell, "li", xc - dl - HC, yh - HC, xc + dl + HC, yh + HC)
+    box(cell, "li", xc + dl - HC, yl - HC, xc + dl + HC, yh + HC)
+
+
 def sa_parts(devs):
     """The sense amplifier's devices by name, or None where the netlist differs from the
     drawing (then the block is drawn by the periphery pattern)."""
@@ -349,7 +409,6 @@ def sa_block(name, devs, ext, bus_x, width=None):
     ynn = yn0 + wn
     yn1 = yn0 + max(wi, wn)
     y_pad = up5(ynn + 0.19 + HC)                # latch gates' contacts
-    y_line = {1: y_pad + 0.2, -1: y_pad - 0.2}  # output line by side of its node
     yp0 = up5(max(yn1 + 0.34 + 0.18, y_pad + 0.62 - wp / 2))
     yp1 = yp0 + wp
     yx0 = up5(yp1 + 0.27)                       # the tail's reset pfet
@@ -362,38 +421,6 @@ def sa_block(name, devs, ext, bus_x, width=None):
     yt1 = yt0 + 0.41
     y_vdd = up5(max(yt1, yx1))
     y_preb = (yb0 + yb1) / 2
-
-    def licons(x, y0, y1):
-        """A column of licons on a diffusion from y0 to y1, and its li; returns the
-        licons' y."""
-        n = max(1, int((y1 - y0 - 0.29) / 0.34 + 1e-9) + 1)
-        yc0 = round(((y0 + y1) / 2 - 0.17 * (n - 1)) / 0.005) * 0.005
-        ys = [yc0 + 0.34 * i for i in range(n)]
-        for y in ys:
-            cbox(cell, "licon", x, y, 0.17)
-        box(cell, "li", x - HC, ys[0] - HC - 0.08, x + HC, ys[-1] + HC + 0.08)
-        return ys
-
-    def pad(x, y, wpoly, m1=True):
-        """A poly contact with li, and mcon and m1 unless m1 is false."""
-        cbox(cell, "poly", x, y, max(wpoly, 0.33), 0.27)
-        cbox(cell, "licon", x, y, 0.17)
-        cbox(cell, "npc", x, y, 0.37)
-        cbox(cell, "li", x, y, 0.17, 0.34)
-        if m1:
-            cbox(cell, "mcon", x, y, 0.17)
-            cbox(cell, "m1", x, y, 0.32, 0.26)
-
-    def m1_to_m2(x, y):
-        cbox(cell, "mcon", x, y, 0.17)
-        cbox(cell, "m1", x, y, 0.32, 0.26)
-        cbox(cell, "via1", x, y, 0.15)
-
-    def tap_at(x, y0, kind):
-        box(cell, "tap", x - 0.205, y0, x + 0.205, y0 + 0.41)
-        cbox(cell, "licon", x, y0 + 0.205, 0.17)
-        box(cell, "psdm" if kind == "p" else "nsdm", x - 0.33, y0 - 0.125, x + 0.33,
-            y0 + 0.535)
 
     def licon_row(y, w):
         """A row of licons across a diffusion w wide on the middle, and its li."""
@@ -413,19 +440,19 @@ def sa_block(name, devs, ext, bus_x, width=None):
     box(cell, "li", xc - HC, y_vss - HC, xc + HC, yfv)
     box(cell, "poly", X(-1, u_sae), y_sae - lf / 2, X(1, u_sae), y_sae + lf / 2)
     for s in (-1, 1):
-        pad(X(s, u_sae), y_sae, 0.33)
+        pad(cell, X(s, u_sae), y_sae, 0.33)
         cbox(cell, "via1", X(s, u_sae), y_sae, 0.15)
-        tap_at(X(s, u_pt), yfv - 0.205, "p")
+        tap_at(cell, X(s, u_pt), yfv - 0.205, "p")
         box(cell, "li", X(s, u_pt) - HC, y_vss - HC, X(s, u_pt) + HC, yfv + HC + 0.08)
     for x in (X(-1, u_pt), xc, X(1, u_pt)):
-        m1_to_m2(x, y_vss)
+        m1_to_m2(cell, x, y_vss)
     box(cell, "m1", X(-1, u_pt) - 0.16, y_vss - 0.13, X(1, u_pt) + 0.16, y_vss + 0.13)
     # ---- N ROW: the input pair 'wi' wide about TAIL, the latch nfets 'wn' wide outside
     box(cell, "diff", X(-1, step), yn0, X(1, step), yn0 + wi)
     for s in (-1, 1):
         box(cell, "diff", X(s, step), yn0, X(s, n_out), ynn)
     box(cell, "nsdm", X(-1, n_out) - 0.125, yn0 - 0.125, X(1, n_out) + 0.125, yn1 + 0.125)
-    licons(xc, yn0, yn0 + wi)
+    licons(cell, xc, yn0, yn0 + wi)
     # TAIL: one li line on the middle from the foot to the tail's reset pfet
     box(cell, "li", xc - HC, yft, xc + HC, yxt + HC)
     yj = yn1 + 0.1                              # XL's li steps in to the p row's contact
@@ -435,13 +462,13 @@ def sa_block(name, devs, ext, bus_x, width=None):
         # input gate: a stub down to its contact, m2 out to the bitline's bus
         xg = X(s, g1)
         box(cell, "poly", xg - li_ / 2, y_bl, xg + li_ / 2, yn0 + wi + 0.13)
-        pad(xg, y_bl, li_)
+        pad(cell, xg, y_bl, li_)
         cbox(cell, "via1", xg, y_bl, 0.15)
         xb = bus_x[gate]
         box(cell, "m2", min(xg, xb) - 0.25, y_bl - TW / 2, max(xg, xb) + 0.25, y_bl + TW / 2)
         ty[gate] = [y_bl]
         # XL (XR): n contact, li up and in to the p row's
-        ys = licons(X(s, c1), yn0, yn0 + wi)
+        ys = licons(cell, X(s, c1), yn0, yn0 + wi)
         box(cell, "li", X(s, c1) - HC, ys[-1], X(s, c1) + HC, yj + HC)
         box(cell, "li", min(X(s, c0), X(s, c1)) - HC, yj - HC, max(X(s, c0), X(s, c1)) + HC,
             yj + HC)
@@ -451,13 +478,13 @@ def sa_block(name, devs, ext, bus_x, width=None):
         ysw = (yn1 + yp0) / 2
         box(cell, "poly", xg - ln / 2, yn0 - 0.13, xg + ln / 2, ysw)
         box(cell, "poly", xg - lp / 2, ysw, xg + lp / 2, yp1 + 0.13)
-        pad(xg, y_pad, ln, m1=False)
+        pad(cell, xg, y_pad, ln, m1=False)
         # the output: n contact up to the p contact, down to its exit
-        ys = licons(X(s, c2), yn0, ynn)
+        ys = licons(cell, X(s, c2), yn0, ynn)
         y_lo = y_so - HC if out in bus_x else ys[0]
         box(cell, "li", X(s, c2) - HC, y_lo, X(s, c2) + HC, yp0 + wp / 2)
         if out in bus_x:
-            m1_to_m2(X(s, c2), y_so)
+            m1_to_m2(cell, X(s, c2), y_so)
             xb = bus_x[out]
             box(cell, "m2", min(X(s, c2), xb) - 0.25, y_so - TW / 2, max(X(s, c2), xb) + 0.25,
                 y_so + TW / 2)
@@ -465,8 +492,7 @@ def sa_block(name, devs, ext, bus_x, width=None):
     # ---- CROSS-COUPLING: each output's line from its node over to the other side's gate
     # contact; both lines of one length on m1, one a contact's pitch above the other
     for s in (-1, 1):
-        out = side[s][1]
-        yl = y_line[s]
+        yl = y_pad + 0.2 * s
         xg, xo = X(-s, g2), X(s, c2)
         box(cell, "li", xg - HC, min(yl, y_pad) - HC, xg + HC, max(yl, y_pad) + HC)
         cbox(cell, "mcon", xg, yl, 0.17)
@@ -476,17 +502,17 @@ def sa_block(name, devs, ext, bus_x, width=None):
     for s in (-1, 1):
         box(cell, "diff", X(s, c0 - EN), yp0, X(s, p_out), yp1)
         for u in (c0, c1p, c2, c3):
-            licons(X(s, u), yp0, yp1)
+            licons(cell, X(s, u), yp0, yp1)
         for u in (c1p, c3):                     # VDD up to the strap
             box(cell, "li", X(s, u) - HC, yp0 + wp / 2, X(s, u) + HC, y_vdd + HC)
             cbox(cell, "mcon", X(s, u), y_vdd, 0.17)
         for u, lg in ((g3, lx), (g4, lr)):      # reset gates up to the PREB bar
             box(cell, "poly", X(s, u) - lg / 2, yp0 - 0.13, X(s, u) + lg / 2, yb1)
         # PREB contacts at the bar's ends
-        pad(X(s, u_pp), y_preb, 0.33)
+        pad(cell, X(s, u_pp), y_preb, 0.33)
         cbox(cell, "via1", X(s, u_pp), y_preb, 0.15)
         # well tie on the inner VDD contact's li
-        tap_at(X(s, c1p), yt0, "n")
+        tap_at(cell, X(s, c1p), yt0, "n")
     box(cell, "poly", X(-1, u_pp), yb0, X(1, u_pp), yb1)
     # the tail's reset pfet: TAIL below the bar, VDD above
     box(cell, "diff", xc - wt / 2, yx0, xc + wt / 2, yx1)
@@ -522,6 +548,364 @@ def sa_block(name, devs, ext, bus_x, width=None):
         box(cell, "m2", x1, y - TW / 2, x2, y + TW / 2)
         ty[net] = [y]
         if "L" in e:
+            labels.append((net, 0.15, y, "m2lbl"))
+    return cell, ty, labels, wid, y_vdd + TW / 2 + 0.2
+
+
+# ---- OUT LATCH: the two NAND2 halves mirror-symmetric about the column's middle under the
+# sense amplifier, each under its input's lane (the set side, on SOB, under SOB's). Top down:
+# the inputs' contacts; one n diffusion QI | QBI | NS | SOB | VSS | SO | NR | QI | QBI; the
+# cross-coupling as two m1 lines of one length; one p diffusion VDD | QBI | QI | SOB | VDD |
+# SO | QBI | QI | VDD, each pfet on the poly of the nfet above it; below the set side, on its
+# cross gate's poly (QBI), the Q driver, away from both lanes. SO and SOB see one wire each ----
+def ol_parts(devs):
+    """The out latch's devices by name, or None where the netlist differs from the drawing."""
+    d = {x[0].split(".")[-1]: x for x in devs}
+    if set(d) != {"XPS1", "XPS2", "XNS1", "XNS2", "XPR1", "XPR2", "XNR1", "XNR2", "XPQ", "XNQ"}:
+        return None
+    t = {k: v[2:5] for k, v in d.items()}
+    qi, sob, vdd, qbi = t["XPS1"][0], t["XPS1"][1], t["XPS1"][2], t["XPS2"][1]
+    so, ns, nr, vss = t["XPR1"][1], t["XNS1"][2], t["XNR1"][2], t["XNS2"][2]
+    ok = (t["XPS2"] == (qi, qbi, vdd) and t["XNS1"] == (qi, qbi, ns)
+          and t["XNS2"] == (ns, sob, vss) and t["XPR1"] == (qbi, so, vdd)
+          and t["XPR2"] == (qbi, qi, vdd) and t["XNR1"] == (qbi, qi, nr)
+          and t["XNR2"] == (nr, so, vss) and t["XPQ"][1:] == (qbi, vdd)
+          and t["XNQ"][1:] == (qbi, vss) and t["XPQ"][0] == t["XNQ"][0])
+    pairs = (("XPS1", "XPR1"), ("XPS2", "XPR2"), ("XNS1", "XNR1"), ("XNS2", "XNR2"))
+    ok = ok and all(d[a][1] == d[b][1] and d[a][5:] == d[b][5:] for a, b in pairs)
+    ok = ok and "".join(d[k][1] for k in ("XPS1", "XPS2", "XNS1", "XNS2", "XPQ", "XNQ")) \
+        == "ppnnpn"
+    # one diffusion a row: the stacked nfets, and the parallel pfets, of one width
+    ok = ok and d["XNS1"][5] == d["XNS2"][5] and d["XPS1"][5:] == d["XPS2"][5:]
+    return d if ok else None
+
+
+def ol_block(name, devs, ext, bus_x, width=None):
+    """The out latch between its inputs' lanes (bus_x: the buses of its nets); returns the
+    cell, tracks' y by net, labels, width and height."""
+    d = ol_parts(devs)
+    cell = LY.create_cell(name)
+    sob, so = d["XPS1"][3], d["XPR1"][3]
+    vdd, vss, q = d["XPS1"][4], d["XNS2"][4], d["XPQ"][2]
+    xc = (bus_x[sob] + bus_x[so]) / 2
+    s_set = -1 if bus_x[sob] < xc else 1
+    side = {s_set: sob, -s_set: so}             # the input by side
+    X = lambda s, u: xc + s * u
+    wn, ln = d["XNS1"][5:]
+    ln = max(ln, d["XNS2"][6])
+    wp, lp = d["XPS1"][5:]
+    wqp, lqp = d["XPQ"][5:]
+    wqn, lqn = d["XNQ"][5:]
+    lg = max(ln, lp)
+    # ---- u of contacts (c) and gates (g): VSS (n row) and VDD (p row) on the middle
+    g1 = up5(max(HC + GC + lg / 2, 0.53))       # inputs; their pads clear the middle tie
+    cm = up5(g1 + lp / 2 + GC + HC)             # p row: the output between the gates
+    g2 = up5(max(cm + HC + GC + lp / 2, g1 + ln + 0.21))   # cross gates
+    c2 = up5(max(g2 + lg / 2 + GC + HC, g2 + 0.34))        # n row: output; p row: VDD
+    n_out = c2 + EN
+    lq = max(lqp, lqn)
+    uq = (g2 + lq / 2 + GC + HC, g2 - lq / 2 - GC - HC)   # Q driver: supply, Q
+    # ---- y, bottom up: the Q driver, VDD, the p row, the cross-coupling, the n row, inputs
+    y_vss0 = 0.40                               # the Q driver's VSS track
+    yq0 = up5(y_vss0 + 0.205 + 0.27)
+    yq1 = yq0 + wqn
+    y_q = up5(yq1 + 0.35)                       # Q's track
+    ypq0 = up5(yq1 + 0.34 + 0.18)
+    ypq1 = ypq0 + wqp
+    y_vdd = up5(ypq1 + 0.35)
+    yp0 = up5(y_vdd + 0.205 + 0.3)
+    yp1 = yp0 + wp
+    y_j = up5(yp1 + 0.25)                       # outputs step from the p row's contact out
+    y_pad = up5(y_j + 0.56)                     # cross gates' contacts
+    yn0 = up5(max(y_pad + 0.45, yp1 + 0.18 + 0.34))
+    yn1 = yn0 + wn
+    y_in = up5(yn1 + 0.3)                       # inputs' contacts
+    yt0 = up5(yn1 + 0.27)                       # substrate tie on the middle
+    y_vss1 = up5(max(yt0 + 0.41 + 0.3, y_in + 0.5))
+    # ---- N ROW
+    box(cell, "diff", X(-1, n_out), yn0, X(1, n_out), yn1)
+    box(cell, "nsdm", X(-1, n_out) - 0.125, yn0 - 0.125, X(1, n_out) + 0.125, yn1 + 0.125)
+    licons(cell, xc, yn0, yn1)
+    tap_at(cell, xc, yt0, "p")
+    box(cell, "li", xc - HC, yn0 + wn / 2, xc + HC, y_vss1 + HC)
+    m1_to_m2(cell, xc, y_vss1)
+    ty = {}
+    for s in (-1, 1):
+        inp = side[s]
+        # input: one poly from the n row down to the p row, its contact above, m2 out to
+        # its lane
+        xg = X(s, g1)
+        ysw = (yp1 + yn0) / 2
+        box(cell, "poly", xg - ln / 2, ysw, xg + ln / 2, y_in)
+        box(cell, "poly", xg - lp / 2, yp0 - 0.13, xg + lp / 2, ysw)
+        pad(cell, xg, y_in, ln)
+        cbox(cell, "via1", xg, y_in, 0.15)
+        xb = bus_x[inp]
+        box(cell, "m2", min(xg, xb) - 0.25, y_in - TW / 2, max(xg, xb) + 0.25, y_in + TW / 2)
+        ty[inp] = [y_in]
+        # cross gate: the n row to the p row (on the set side on down to the Q driver), its
+        # contact between
+        xg = X(s, g2)
+        box(cell, "poly", xg - ln / 2, y_pad, xg + ln / 2, yn1 + 0.13)
+        if s == s_set:
+            ymq = (yq1 + ypq0) / 2
+            box(cell, "poly", xg - lp / 2, y_vdd, xg + lp / 2, y_pad)
+            box(cell, "poly", xg - lqp / 2, ymq, xg + lqp / 2, y_vdd)
+            box(cell, "poly", xg - lqn / 2, yq0 - 0.13, xg + lqn / 2, ymq)
+        else:
+            box(cell, "poly", xg - lp / 2, yp0 - 0.13, xg + lp / 2, y_pad)
+        pad(cell, xg, y_pad, ln, m1=False)
+        # output: n contact down to y_j, in to the p row's contact
+        ys = licons(cell, X(s, c2), yn0, yn1)
+        box(cell, "li", X(s, c2) - HC, y_j - HC, X(s, c2) + HC, ys[0])
+        box(cell, "li", min(X(s, c2), X(s, cm)) - HC, y_j - HC, max(X(s, c2), X(s, cm)) + HC,
+            y_j + HC)
+        ys = licons(cell, X(s, cm), yp0, yp1)
+        box(cell, "li", X(s, cm) - HC, ys[-1], X(s, cm) + HC, y_j)
+        # p row: VDD outside, down to its track
+        licons(cell, X(s, c2), yp0, yp1)
+        box(cell, "li", X(s, c2) - HC, y_vdd - HC, X(s, c2) + HC, yp0 + wp / 2)
+        m1_to_m2(cell, X(s, c2), y_vdd)
+    box(cell, "diff", X(-1, c2 + EN), yp0, X(1, c2 + EN), yp1)
+    licons(cell, xc, yp0, yp1)
+    box(cell, "li", xc - HC, y_vdd - HC - 0.08, xc + HC, yp0 + wp / 2)
+    tap_at(cell, xc, y_vdd - 0.205, "n")
+    m1_to_m2(cell, xc, y_vdd)
+    # ---- CROSS-COUPLING: each output's line from its node over to the other side's gate
+    # contact, the two lines mirror images
+    cross_lines(cell, xc, c2, g2, y_pad)
+    # ---- Q DRIVER on the set side's cross gate: supply outside, Q inside
+    xs, xq = X(s_set, uq[0]), X(s_set, uq[1])
+    xlo, xhi = min(xs, xq) - EN, max(xs, xq) + EN
+    box(cell, "diff", xlo, yq0, xhi, yq1)
+    box(cell, "diff", xlo, ypq0, xhi, ypq1)
+    box(cell, "nsdm", xlo - 0.125, yq0 - 0.125, xhi + 0.125, yq1 + 0.125)
+    for y0, y1 in ((yq0, yq1), (ypq0, ypq1)):
+        licons(cell, xs, y0, y1)
+        licons(cell, xq, y0, y1)
+    box(cell, "li", xq - HC, yq0 + wqn / 2, xq + HC, ypq0 + wqp / 2)
+    m1_to_m2(cell, xq, y_q)
+    box(cell, "li", xs - HC, ypq0 + wqp / 2, xs + HC, y_vdd + HC)
+    box(cell, "li", xs - HC, y_vss0 - HC - 0.08, xs + HC, yq0 + wqn / 2)
+    tap_at(cell, xs, y_vss0 - 0.205, "p")
+    m1_to_m2(cell, xs, y_vss0)
+    # ---- WELL: the p row and the Q driver's pfet
+    box(cell, "psdm", X(-1, c2 + EN) - 0.125, yp0 - 0.125, X(1, c2 + EN) + 0.125, yp1 + 0.125)
+    box(cell, "psdm", xlo - 0.125, ypq0 - 0.125, xhi + 0.125, ypq1 + 0.125)
+    box(cell, "nwell", min(X(-1, c2 + EN), xlo) - 0.18, ypq0 - 0.18,
+        max(X(1, c2 + EN), xhi) + 0.18, yp1 + 0.18)
+    # ---- TRACKS (m2): VSS at both ends, VDD, Q; a port runs to the left edge
+    pins = {vss: [xc, xs], vdd: [X(-1, c2), X(1, c2)], q: [xq]}
+    wid = max([width or 0, X(1, n_out) + 0.6] + [bus_x[n] + 0.5 for n in pins if n in bus_x])
+    labels = []
+    for net, y in ((vss, y_vss0), (q, y_q), (vdd, y_vdd), (vss, y_vss1)):
+        xs_ = pins[net] + ([bus_x[net]] if net in bus_x else [])
+        e = ext.get(net, "")
+        x1 = 0.0 if "L" in e else min(xs_) - 0.25
+        x2 = wid if "R" in e else max(xs_) + 0.25
+        box(cell, "m2", x1, y - TW / 2, x2, y + TW / 2)
+        ty.setdefault(net, []).append(y)
+        if "L" in e and net not in SUPPLY:
+            labels.append((net, 0.15, y, "m2lbl"))
+    return cell, ty, labels, wid, y_vss1 + TW / 2 + 0.2
+
+
+# ---- WRITE DRIVER: the pull-down stacks, the cross-coupled pfets and their header
+# mirror-symmetric about the column's middle, BL's half under BL's lane; the two input
+# inverters to the right, clear of both lanes. Bottom up: VSS, DIN and DINB tracks; one n
+# diffusion BL | WEN | NL | DINB | VSS | DIN | NR | WEN | BLB; WEN's contacts and track; the
+# bitlines' track; the cross-coupling as two m1 lines of one length; one p diffusion
+# BL | BLB | H | BL | BLB; the header on the middle, its channel across; WENB and VDD tracks.
+# Every track but the bitlines' crosses both lanes, so the bitlines see one wire ----
+def wd_parts(devs):
+    """The write driver's devices by name, or None where the netlist differs from the
+    drawing."""
+    d = {x[0].split(".")[-1]: x for x in devs}
+    if set(d) != {"XIDP", "XIDN", "XIWP", "XIWN", "XNL", "XNLF", "XNR", "XNRF", "XPH", "XPXL",
+                  "XPXR"}:
+        return None
+    t = {k: v[2:5] for k, v in d.items()}
+    bl, wen, nl, blb, nr = t["XNL"][0], t["XNL"][1], t["XNL"][2], t["XNR"][0], t["XNR"][2]
+    dinb, vss, din, h, wenb, vdd = (t["XNLF"][1], t["XNLF"][2], t["XNRF"][1], t["XPH"][0],
+                                    t["XPH"][1], t["XPH"][2])
+    ok = (t["XNLF"][0] == nl and t["XNR"][1] == wen and t["XNRF"] == (nr, din, vss)
+          and t["XPXL"] == (bl, blb, h) and t["XPXR"] == (blb, bl, h)
+          and t["XIDP"] == (dinb, din, vdd) and t["XIDN"] == (dinb, din, vss)
+          and t["XIWP"] == (wenb, wen, vdd) and t["XIWN"] == (wenb, wen, vss))
+    pairs = (("XNL", "XNR"), ("XNLF", "XNRF"), ("XPXL", "XPXR"))
+    ok = ok and all(d[a][1] == d[b][1] and d[a][5:] == d[b][5:] for a, b in pairs)
+    ok = ok and "".join(d[k][1] for k in ("XNL", "XNLF", "XPXL", "XPH", "XIDN", "XIDP", "XIWN",
+                                          "XIWP")) == "nnppnpnp"
+    ok = ok and d["XNL"][5] == d["XNLF"][5]
+    return d if ok else None
+
+
+def wd_block(name, devs, ext, bus_x, width=None):
+    """The write driver between its bitlines' buses (bus_x: the buses of its nets); returns
+    the cell, tracks' y by net, labels, width and height."""
+    d = wd_parts(devs)
+    cell = LY.create_cell(name)
+    bl, blb, wen, din = d["XNL"][2], d["XNR"][2], d["XNL"][3], d["XNRF"][3]
+    dinb, wenb = d["XNLF"][3], d["XPH"][3]
+    vdd, vss = d["XPH"][4], d["XNLF"][4]
+    xc = (bus_x[bl] + bus_x[blb]) / 2
+    s_bl = -1 if bus_x[bl] < xc else 1
+    side = {s_bl: bl, -s_bl: blb}               # the bitline by side
+    X = lambda s, u: xc + s * u
+    wn, ln = d["XNL"][5:]
+    ln = max(ln, d["XNLF"][6])
+    wx, lx = d["XPXL"][5:]
+    wh, lh = d["XPH"][5:]
+    # ---- u: VSS (n row) and H (p row) on the middle
+    ga = up5(max(HC + GC + ln / 2, 0.53))       # feet (DINB, DIN); pads clear the middle tie
+    gb = up5(max(ga + ln + 0.21, ga + 0.36))    # WEN, over the uncontacted stack node
+    cn = up5(max(gb + ln / 2 + GC + HC, gb + 0.34))     # bitlines; clear of WEN's pads
+    gx = up5(max(HC + GC + lx / 2, 0.76))       # cross gates, clear of the lines' li hop
+    cx = up5(max(gx + lx / 2 + GC + HC, gx + 0.34))
+    # ---- y, bottom up
+    y_vss = 0.40
+    y_din = y_vss + TRACK
+    y_a = y_din + TRACK                         # the feet's contacts, DINB's track
+    yt = up5(y_vss + 0.3)                       # substrate tie on the middle
+    yn0 = up5(max(y_a + 0.5, yt + 0.41 + 0.27))     # WEN's poly clear of the feet's pads
+    yn1 = yn0 + wn
+    y_w = up5(yn1 + 0.5)                        # WEN's contacts, clear of the feet's poly
+    y_b = y_w + 0.45                            # bitlines step in; their track
+    y_pad = y_b + 0.65                          # cross gates' contacts
+    yp0 = up5(y_pad + 0.45)
+    yp1 = yp0 + wx
+    yh0 = up5(yp1 + 0.27)                       # header: H below its gate, VDD above
+    yhh = yh0 + EN
+    yg0 = yhh + HC + GC
+    y_h = yg0 + lh / 2                          # its gate, WENB's track
+    yhv = yg0 + lh + GC + HC
+    yh1 = yhv + EN
+    y_vdd = up5(max(yh1 + 0.45, y_h + TRACK))
+    ty, pins = {}, {n: [] for n in (vss, din, dinb, wen, wenb, vdd)}
+    # ---- N ROW
+    box(cell, "diff", X(-1, cn + EN), yn0, X(1, cn + EN), yn1)
+    box(cell, "nsdm", X(-1, cn + EN) - 0.125, yn0 - 0.125, X(1, cn + EN) + 0.125, yn1 + 0.125)
+    licons(cell, xc, yn0, yn1)
+    tap_at(cell, xc, yt, "p")
+    box(cell, "li", xc - HC, y_vss - HC, xc + HC, yn0 + wn / 2)
+    m1_to_m2(cell, xc, y_vss)
+    pins[vss].append(xc)
+    for s in (-1, 1):
+        line = side[s]
+        # foot's gate: contact below the row
+        xg = X(s, ga)
+        box(cell, "poly", xg - ln / 2, y_a, xg + ln / 2, yn1 + 0.13)
+        pad(cell, xg, y_a, ln)
+        # WEN's gate: contact above the row, on WEN's track
+        xg = X(s, gb)
+        box(cell, "poly", xg - ln / 2, yn0 - 0.13, xg + ln / 2, y_w)
+        pad(cell, xg, y_w, ln)
+        cbox(cell, "via1", xg, y_w, 0.15)
+        pins[wen].append(xg)
+        # bitline: n contact up to y_b, in to the p row's contact; its track out to its bus
+        ys = licons(cell, X(s, cn), yn0, yn1)
+        box(cell, "li", X(s, cn) - HC, ys[-1], X(s, cn) + HC, y_b + HC)
+        box(cell, "li", min(X(s, cn), X(s, cx)) - HC, y_b - HC, max(X(s, cn), X(s, cx)) + HC,
+            y_b + HC)
+        ys = licons(cell, X(s, cx), yp0, yp1)
+        box(cell, "li", X(s, cx) - HC, y_b - HC, X(s, cx) + HC, ys[0])
+        m1_to_m2(cell, X(s, cn), y_b)
+        xb = bus_x[line]
+        box(cell, "m2", min(X(s, cn), xb) - 0.25, y_b - TW / 2, max(X(s, cn), xb) + 0.25,
+            y_b + TW / 2)
+        ty[line] = [y_b]
+        # cross gate (the other bitline): p row down to its contact
+        xg = X(s, gx)
+        box(cell, "poly", xg - lx / 2, y_pad, xg + lx / 2, yp1 + 0.13)
+        pad(cell, xg, y_pad, lx, m1=False)
+    # DINB's foot on DINB's track; DIN's down to DIN's
+    xa, xd_ = X(s_bl, ga), X(-s_bl, ga)
+    cbox(cell, "via1", xa, y_a, 0.15)
+    pins[dinb].append(xa)
+    box(cell, "m1", xd_ - 0.13, y_din - 0.13, xd_ + 0.13, y_a)
+    cbox(cell, "m1", xd_, y_din, 0.32, 0.26)
+    cbox(cell, "via1", xd_, y_din, 0.15)
+    pins[din].append(xd_)
+    # ---- CROSS-COUPLING: each bitline's line from its column over to the other side's gate,
+    # the two lines mirror images
+    cross_lines(cell, xc, cx, gx, y_pad)
+    # ---- P ROW and the header: H on the middle up to the header's H contacts
+    box(cell, "diff", X(-1, cx + EN), yp0, X(1, cx + EN), yp1)
+    licons(cell, xc, yp0, yp1)
+    box(cell, "li", xc - HC, yp0 + wx / 2, xc + HC, yhh)
+    box(cell, "diff", xc - wh / 2, yh0, xc + wh / 2, yh1)
+    for y in (yhh, yhv):
+        n = max(1, int((wh - 0.29) / 0.34 + 1e-9) + 1)
+        xs = [xc + 0.34 * (i - (n - 1) / 2) for i in range(n)]
+        for x in xs:
+            cbox(cell, "licon", x, y, 0.17)
+        box(cell, "li", xs[0] - HC - 0.08, y - HC, xs[-1] + HC + 0.08, y + HC)
+    # header's gate: contact on the right, on WENB's track
+    xgh = xc + wh / 2 + 0.4
+    box(cell, "poly", xc - wh / 2 - 0.13, yg0, xgh, yg0 + lh)
+    pad(cell, xgh, y_h, 0.33)
+    cbox(cell, "via1", xgh, y_h, 0.15)
+    pins[wenb].append(xgh)
+    # VDD: the header's contacts up to VDD's track, a well tie beside
+    box(cell, "li", xc - HC, yhv, xc + HC, y_vdd + HC)
+    m1_to_m2(cell, xc, y_vdd)
+    pins[vdd].append(xc)
+    utn = wh / 2 + 0.95                         # well ties, clear of the gate's contact
+    for s in (-1, 1):
+        tap_at(cell, X(s, utn), yh1 - 0.41, "n")
+        box(cell, "li", X(s, utn) - HC, yh1 - 0.205 - HC - 0.08, X(s, utn) + HC, y_vdd + HC)
+        m1_to_m2(cell, X(s, utn), y_vdd)
+    box(cell, "psdm", X(-1, cx + EN) - 0.125, yp0 - 0.125, X(1, cx + EN) + 0.125, yp1 + 0.125)
+    box(cell, "psdm", xc - wh / 2 - 0.125, yp1, xc + wh / 2 + 0.125, yh1 + 0.125)
+    box(cell, "nwell", X(-1, max(cx + EN, utn + 0.205)) - 0.18, yp0 - 0.18,
+        X(1, max(cx + EN, utn + 0.205)) + 0.18, yh1 + 0.18)
+    # ---- INVERTERS (DIN to DINB, WEN to WENB) right of the column, clear of BLB's lane: an
+    # nfet on the n row's level, a pfet above in a well of its own; each terminal on an m1
+    # line to its track
+    x = max(bus_x[bl], bus_x[blb]) + 1.5
+    xi0 = x
+    ypi = up5(yp0)
+    for dn, dp, inp, out, y_in, y_out in ((d["XIDN"], d["XIDP"], din, dinb, y_din, y_a),
+                                          (d["XIWN"], d["XIWP"], wen, wenb, y_w, y_h)):
+        pn, pp = [], []
+        xe, _ = fet(cell, x, yn0, dn, pn)
+        fet(cell, x, ypi, dp, pp)
+        (xsn, ysn, _), (xdn, ydn, _), (xgn, ygn, _) = pn
+        (xsp, ysp, _), (_, ydp, _), (_, ygp, _) = pp
+        # terminal: x, its pins' y, its net and its track's y
+        for xv, ys, net, y in ((xsn, (ysn,), vss, y_vss), (xsp, (ysp,), vdd, y_vdd),
+                               (xdn, (ydn, ydp), out, y_out), (xgn, (ygn, ygp), inp, y_in)):
+            box(cell, "m1", xv - 0.13, min(ys + (y,)) - 0.145, xv + 0.13,
+                max(ys + (y,)) + 0.145)
+            cbox(cell, "m1", xv, y, 0.32, 0.26)
+            cbox(cell, "via1", xv, y, 0.15)
+            pins[net].append(xv)
+        x = xe + 0.6
+    xi1 = x - 0.6
+    box(cell, "nsdm", xi0 - 0.125, yn0 - 0.125, xi1 + 0.125, yn0 + d["XIDN"][5] + 0.125)
+    box(cell, "psdm", xi0 - 0.125, ypi - 0.125, xi1 + 0.125, ypi + d["XIDP"][5] + 0.125)
+    box(cell, "nwell", xi0 - 0.3, ypi - 0.35, xi1 + 1.0, ypi + 0.42 + 0.35)
+    # substrate and well ties of the inverters, beside them
+    xt = xi1 + 0.55
+    tap_at(cell, xt, yn0, "p")
+    box(cell, "li", xt - HC, y_vss - HC, xt + HC, yn0 + 0.205 + HC + 0.08)
+    m1_to_m2(cell, xt, y_vss)
+    tap_at(cell, xt, ypi, "n")
+    box(cell, "li", xt - HC, ypi + 0.205 - HC - 0.08, xt + HC, y_vdd + HC)
+    m1_to_m2(cell, xt, y_vdd)
+    # ---- TRACKS (m2): from left of BL's lane (or the left edge for a port or a supply) to
+    # right of the inverters
+    wid = max(width or 0, xt + 0.6)
+    lo = min(bus_x[bl], bus_x[blb]) - 0.5
+    labels = []
+    for net, y in ((vss, y_vss), (din, y_din), (dinb, y_a), (wen, y_w), (wenb, y_h),
+                   (vdd, y_vdd)):
+        e = ext.get(net, "")
+        x1 = 0.0 if "L" in e else lo
+        x2 = wid if "R" in e else max(pins[net]) + 0.25
+        box(cell, "m2", x1, y - TW / 2, x2, y + TW / 2)
+        ty.setdefault(net, []).append(y)
+        if "L" in e and net not in SUPPLY:
             labels.append((net, 0.15, y, "m2lbl"))
     return cell, ty, labels, wid, y_vdd + TW / 2 + 0.2
 
@@ -763,8 +1147,9 @@ def tap_row(name, g, bus):
     if bus:
         for x in (g["xbl"], W - g["xbl"]):
             box(c, "m2", x - 0.07, yn, x + 0.07, 0)
-        for x, y in ((g["xbl"], yn), (W - g["xbl"], yn), (xm, yn), (BUS_VSS, yp)):
-            if x == BUS_VSS:
+        for x, y in ((g["xbl"], yn), (W - g["xbl"], yn), (xm, yn), (BUS_VSS, yp),
+                     (W - BUS_VSS, yp)):
+            if y == yp:
                 cbox(c, "via1", x, y, 0.15)
                 cbox(c, "m1", x, y, 0.32, 0.26)
             cbox(c, "m2", x, y, 0.28, 0.37)
@@ -773,7 +1158,12 @@ def tap_row(name, g, bus):
     return c
 
 
-BUS_VSS = 2.1     # the m3 VSS bus of each column, beside VDD's, away from both bitlines
+# m3 buses of a column besides its bitlines' (x from the left; each has its mirror image about
+# VDD's in the middle, W - x): VSS between the bitlines and PREB, PREB beside VDD. A bus at one
+# side coupled the bitline on that side alone: VSS at 2.1 only, over the sense amplifier's left
+# half, and PREB at W + 0.6, 1.3 um from BLB's bus (BLB-PREB 1.3 fF against BL-PREB 0.3)
+BUS_VSS = 1.55
+BUS_PAIR = 2.20
 YP, YN = -0.62, -1.30   # tie rows: substrate ties and VSS strap, well tie
 
 
@@ -781,7 +1171,8 @@ YP, YN = -0.62, -1.30   # tie rows: substrate ties and VSS strap, well tie
 # bus reaches no lower than the sense amplifiers' row on either column
 ROWS = ["out_latch", "sense_amp", "write_driver", "precharge"]
 SUPPLY = ("VDD", "VSS")
-OWN = {"sense_amp": (sa_parts, sa_block), "precharge": (pre_parts, pre_block)}
+OWN = {"out_latch": (ol_parts, ol_block), "sense_amp": (sa_parts, sa_block),
+       "write_driver": (wd_parts, wd_block), "precharge": (pre_parts, pre_block)}
 
 
 def main(out):
@@ -811,9 +1202,10 @@ def main(out):
     assert len(blocks) == len(periph), "two instances of one leaf on one column"
 
     # m3 buses, x within their column: the array's m2 lines come down onto them; a net in
-    # two rows of one column gets a bus of its own beside the cells
+    # two rows of one column (PREB) gets the pair at BUS_PAIR
     bus = {"d": {bl: g["xbl"], "VSS": BUS_VSS, "VDD": g["xm"], blb: W - g["xbl"]},
            "r": {rbl: g["xbl"], "VSS": BUS_VSS, "VDD": g["xm"], rblb: W - g["xbl"]}}
+    twins = [(s, "VSS", W - BUS_VSS) for s in "dr"]
     for s in "dr":
         seen = {}
         for leaf in ROWS:
@@ -824,13 +1216,14 @@ def main(out):
         sa = sa_parts(blocks.get((s, "sense_amp"), []))
         lanes = {sa["XNL"][2]: bus[s][sa["XIL"][3]], sa["XNR"][2]: bus[s][sa["XIR"][3]]} \
             if sa else {}
-        k = 0
-        for n in sorted(n for n, k in seen.items() if k > 1 and n not in bus[s]):
-            if n in lanes:
+        shared = sorted(n for n, k in seen.items() if k > 1 and n not in bus[s] and n not in lanes)
+        assert len(shared) <= 1, f"no m3 bus pair left for {shared[1:]}"
+        for n in seen:
+            if n in lanes and seen[n] > 1:
                 bus[s][n] = lanes[n]
-            else:
-                bus[s][n] = W + 0.6 + 0.7 * k
-                k += 1
+        for n in shared:
+            bus[s][n] = BUS_PAIR
+            twins.append((s, n, W - BUS_PAIR))
 
     # ---- PERIPHERY ROWS: slots for the supplies, the nets both blocks share, then the
     # rest of each block side by side; shared nets run across, the data block's ports to
@@ -853,8 +1246,15 @@ def main(out):
         rext.update({n: "L" for n in shared})
         rows.append((leaf, dd, rd, dtr, rtr, dext, rext))
 
+    def bus_of(s):
+        """The buses of a column by net; a net on a pair gives its right bus, so that its
+        tracks reach both."""
+        right = {n: x for s2, n, x in twins if s2 == s}
+        return {n: right.get(n, x) for n, x in bus[s].items()}
+
     def nets_of(devs, s):
-        return {n: x for n, x in bus[s].items() if n in {d[k] for d in devs for k in (2, 3, 4)}}
+        return {n: x for n, x in bus_of(s).items()
+                if n in {d[k] for d in devs for k in (2, 3, 4)}}
 
     plans, widths = [], []
     for leaf, dd, rd, dtr, rtr, dext, rext in rows:
@@ -872,11 +1272,14 @@ def main(out):
         plans.append(plan)
         if dd:
             c, _, w = block("probe", dd, dtr, plan, ext=dext,
-                            bus_x={n: x for n, x in bus["d"].items() if n in dtr})
+                            bus_x={n: x for n, x in bus_of("d").items() if n in dtr})
             widths.append(w)
             LY.prune_cell(c.cell_index(), -1)
     n_wl = len({r[2][2] for r in reps})      # the replica's word-line lines sit left of it
-    pitch = round(max(max(widths) + 0.3, W + 0.5 * n_wl + 0.6), 1)
+    # the next column's first bus at least 8.5 um from this one's last: the extraction couples
+    # m3 lines up to 8 um apart, and at 7 um it gave BLB 0.22 fF to the replica's bitline
+    pitch = round(max(max(widths) + 0.3, W + 0.5 * n_wl + 0.6,
+                      W - 2 * g["xbl"] + BW + 8.5), 1)
 
     y, folded = 0.0, False
     placed = []   # (side, track y by net, x0, y0)
@@ -903,7 +1306,7 @@ def main(out):
             if not devs:
                 continue
             c, ty, _ = block(f"colpair_{leaf}_{s}", devs, tr, plan, ext=ext,
-                             bus_x={n: x for n, x in bus[s].items() if n in tr}, width=pitch)
+                             bus_x={n: x for n, x in bus_of(s).items() if n in tr}, width=pitch)
             top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(x0, y)))
             placed.append((s, ty, x0, y))
             if s == "d":
@@ -961,7 +1364,7 @@ def main(out):
     # ---- M3 BUSES: via2 where each crosses its own net's track, up to the tie row's via ----
     foot = {"VSS": YP, "VDD": YN, bl: YN, blb: YN, rbl: YN, rblb: YN}
     for s in "dr":
-        for net, bx in bus[s].items():
+        for net, bx in list(bus[s].items()) + [(n, x) for s2, n, x in twins if s2 == s]:
             ys = [y0 + v for s2, ty, x0, y0 in placed if s2 == s for v in ty.get(net, [])]
             xa = bx + (0.0 if s == "d" else pitch)
             for yv in ys:

@@ -93,7 +93,8 @@ def torsa():
         L.append(f"XFA{a} A{a} CLK AQ{a} VDD VSS dff")
     L.append("XICG CLK CS WE DCLK VDD VSS icg")
     for b in range(BITS):
-        L.append(f"XFD{b} D{b} DCLK DQ{b} VDD VSS dff")
+        L.append(f"XDH{b} D{b} DD{b} VDD VSS dhold")
+        L.append(f"XFD{b} DD{b} DCLK DQ{b} VDD VSS dff")
     L += ["XFWE WE CLK WEQ VDD VSS dff",
           "XFCS CS CLK CSQ VDD VSS dff",
           "XCTL CLK CSQ WEQ RBL PREB ACCD RWLEN KILL SAE WEN VDD VSS control",

@@ -47,7 +47,7 @@ AGREE = 0.03            # largest |sum - total| / total accepted
 BUDGET = ROOT / "doc" / "read_loop.md"
 BUDGET_HEADING = "## Energy budget per read"
 BUDGET_COLUMNS = ("block (make energy)", "budget, pJ")
-LABELS = {"colpair": "column pair (drawn)", "dff": "flip-flops", "icg": "clock gate", "control": "control", "row_decoder": "row decoder",
+LABELS = {"colpair": "column pair (drawn)", "dff": "flip-flops", "dhold": "hold delays", "icg": "clock gate", "control": "control", "row_decoder": "row decoder",
           "replica_trim": "replica trim", "precharge": "precharge", "sense_amp": "sense amplifiers",
           "write_driver": "write drivers", "out_latch": "out latches", "bitcell": "bit cells",
           "replica_cell": "replica cells"}

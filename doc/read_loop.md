@@ -122,6 +122,7 @@ march on the schematic (`signoff sim signoff/torsa.toml march --corner tt --sche
 | precharge | 16 x C_BL (~25 fF) x 1.8 V x the low bitline's swing (~0.5 V), and RBL (~25 fF x 1.8 x 1.8) | 0.36 + 0.08 | 0.25 |
 | flip-flops | CLK into 6 registers, their clock inverters and the address bits | | 0.10 |
 | clock gate | CLK into the gate (the data registers' clock stays low in a read) | | 0.03 |
+| hold delays | nothing in a read unless D moves | | 0.00 |
 | write drivers | nothing in a read (WEN low) | | 0.01 |
 | bit cells | nothing but the read cell's current (counted in the precharge's restore) | | 0.01 |
 | replica cells | likewise | | 0.00 |
