@@ -268,7 +268,8 @@ def block(name, devs, tr, plan, ext=None, bus_x=None, width=None):
 # the bitline buses); u is the distance from it, the BL side at the left. Bottom up: the
 # foot on the middle, its channel across (VSS below, TAIL above); the bitlines' gate stubs;
 # one n diffusion SOB | XNL | XL | XIL | TAIL | XIR | XR | XNR | SO; the cross-coupling as
-# two m1 lines of one length; a p diffusion a side, each latch pfet on the poly of the nfet
+# two m1 lines, mirror images crossing on the middle, so that SO and SOB see one surrounding
+# (TAIL hops over them on m2); a p diffusion a side, each latch pfet on the poly of the nfet
 # below it, the reset pfets beside; the tail's reset pfet on the middle, its channel across,
 # under the PREB bar. The outputs leave down the bitlines' lanes ----
 GC = 0.06         # licon to gate
@@ -408,8 +409,16 @@ def sa_block(name, devs, ext, bus_x, width=None):
     yn0 = up5(y_bl + HC + 0.19)
     ynn = yn0 + wn
     yn1 = yn0 + max(wi, wn)
-    y_pad = up5(ynn + 0.19 + HC)                # latch gates' contacts
-    yp0 = up5(max(yn1 + 0.34 + 0.18, y_pad + 0.62 - wp / 2))
+    # latch gates' contacts, 0.2 higher than their spacing from the diffusion needs, so that
+    # the cross-coupling's li clears the input gates' poly ends by 0.2 (over BLB's, it gave
+    # SOB 0.016 fF more to BLB than SO to BL; 0.008 now)
+    y_pad = up5(max(ynn + 0.19 + HC, yn1 + 0.13 + 0.2 + HC + 0.2))
+    # the gap holds the cross-coupling, m1 lines 0.2 above and below y_pad: XL (XR) hops it
+    # on m2, landing clear of both lines, and steps in to the p row's contact above it (on li
+    # beside the crossing's li, XR saw 0.046 fF more of SOB than XL of SO)
+    yt_lo, yt_hi = y_pad - 0.585, y_pad + 0.585
+    yj = yt_hi
+    yp0 = up5(max(yn1 + 0.34 + 0.18, yj + 2 * HC + 0.17 + 0.165 - wp / 2))
     yp1 = yp0 + wp
     yx0 = up5(yp1 + 0.27)                       # the tail's reset pfet
     yxt = yx0 + EN
@@ -453,9 +462,22 @@ def sa_block(name, devs, ext, bus_x, width=None):
         box(cell, "diff", X(s, step), yn0, X(s, n_out), ynn)
     box(cell, "nsdm", X(-1, n_out) - 0.125, yn0 - 0.125, X(1, n_out) + 0.125, yn1 + 0.125)
     licons(cell, xc, yn0, yn0 + wi)
-    # TAIL: one li line on the middle from the foot to the tail's reset pfet
-    box(cell, "li", xc - HC, yft, xc + HC, yxt + HC)
-    yj = yn1 + 0.1                              # XL's li steps in to the p row's contact
+    # TAIL: li on the middle from the foot to the tail's reset pfet; over the gap an m2 ring
+    # whose sides pass over the latch gates' contacts, so that it crosses both cross lines
+    # alike, and whose ends land on the middle far from the lines' crossing (in the n row,
+    # and just under the PREB track): the crossing is SO's on the middle, and a hop there
+    # with its landings 0.14 from the lines gave SO 0.07 fF more to TAIL than SOB
+    y_tl = up5(min(yn0 + wi / 2, yt_lo - 0.43))
+    y_th = math.floor(round((y_preb - TW / 2 - 0.27) / 0.005, 6)) * 0.005
+    assert y_th >= yt_hi + 0.43
+    u_r = g2
+    box(cell, "li", xc - HC, yft, xc + HC, y_tl + HC)
+    box(cell, "li", xc - HC, y_th - HC, xc + HC, yxt + HC)
+    for y in (y_tl, y_th):
+        m1_to_m2(cell, xc, y)
+        box(cell, "m2", X(-1, u_r) - 0.07, y - 0.13, X(1, u_r) + 0.07, y + 0.13)
+    for s in (-1, 1):
+        box(cell, "m2", X(s, u_r) - 0.07, y_tl, X(s, u_r) + 0.07, y_th)
     ty = {}
     for s in (-1, 1):
         gate, out, cross = side[s]
@@ -467,9 +489,13 @@ def sa_block(name, devs, ext, bus_x, width=None):
         xb = bus_x[gate]
         box(cell, "m2", min(xg, xb) - 0.25, y_bl - TW / 2, max(xg, xb) + 0.25, y_bl + TW / 2)
         ty[gate] = [y_bl]
-        # XL (XR): n contact, li up and in to the p row's
+        # XL (XR): n contact, li up to the m2 hop over the cross-coupling, in to the p row's
         ys = licons(cell, X(s, c1), yn0, yn0 + wi)
-        box(cell, "li", X(s, c1) - HC, ys[-1], X(s, c1) + HC, yj + HC)
+        box(cell, "li", X(s, c1) - HC, ys[-1], X(s, c1) + HC, max(ys[-1], yt_lo) + HC)
+        for y in (yt_lo, yt_hi):
+            m1_to_m2(cell, X(s, c1), y)
+            cbox(cell, "m2", X(s, c1), y, 0.26, 0.32)
+        box(cell, "m2", X(s, c1) - 0.07, yt_lo, X(s, c1) + 0.07, yt_hi)
         box(cell, "li", min(X(s, c0), X(s, c1)) - HC, yj - HC, max(X(s, c0), X(s, c1)) + HC,
             yj + HC)
         box(cell, "li", X(s, c0) - HC, yj - HC, X(s, c0) + HC, yp0 + wp / 2)
@@ -490,14 +516,8 @@ def sa_block(name, devs, ext, bus_x, width=None):
                 y_so + TW / 2)
             ty[out] = [y_so]
     # ---- CROSS-COUPLING: each output's line from its node over to the other side's gate
-    # contact; both lines of one length on m1, one a contact's pitch above the other
-    for s in (-1, 1):
-        yl = y_pad + 0.2 * s
-        xg, xo = X(-s, g2), X(s, c2)
-        box(cell, "li", xg - HC, min(yl, y_pad) - HC, xg + HC, max(yl, y_pad) + HC)
-        cbox(cell, "mcon", xg, yl, 0.17)
-        cbox(cell, "mcon", xo, yl, 0.17)
-        box(cell, "m1", min(xg, xo) - 0.145, yl - 0.115, max(xg, xo) + 0.145, yl + 0.115)
+    # contact, the two lines mirror images crossing on the middle
+    cross_lines(cell, xc, c2, g2, y_pad)
     # ---- P ROW: XL | XXL | VDD | XPL | SOB | XRL | VDD a side, mirrored
     for s in (-1, 1):
         box(cell, "diff", X(s, c0 - EN), yp0, X(s, p_out), yp1)
