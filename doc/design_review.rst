@@ -274,8 +274,8 @@ none) and arithmetic on the page's figures; its report says which finding rests 
    * - L3.1
      - Offset sigma 22-29 mV at the page's sizes (own decks, inputs held at ~VDD): at the bitlines' near-VDD level the input pair is in triode and the latch nfets' mismatch reaches the input at a gain of ~2
      - high
-     - partly confirmed: at a common mode of VDD - 10 mV the project's scratch bench gives 15.4 mV (40 seeds, tt) and a latch-nfet gain of 1.3 (at VDD - 150 mV, 12.1 mV and gain 1.0); latch nfets 2.0 x 0.4 um gave 10.5 mV (40 seeds, tt). The offset bench now drives the amplifier from precharged, floating bitlines near VDD, and the latch nfets are sized on it
-     - row `sense_offset_sigma` (twenty seeds, every corner, bench offset); a 40-seed run at tt recorded in doc/failures.md
+     - confirmed: on the offset bench, which now drives the amplifier from precharged, floating bitlines near VDD, the first sizing (latch nfets 1.0 x 0.4 um) gave 27 mV at tt, a latch nfet's threshold reaching the input at a gain of ~1.8. Latch nfets 2.0 x 0.5 um and a 0.6 um foot: 13.6-18.4 mV over the five corners (doc/failures.md item 32)
+     - row `sense_offset_sigma` (twenty seeds, every corner, bench offset)
    * - L3.2
      - The page's budget sits below its own C x V x swing lines in seven of ten blocks; the floors sum past 3 pJ
      - high
@@ -284,7 +284,7 @@ none) and arithmetic on the page's figures; its report says which finding rests 
    * - L3.3
      - The prototype's precharge energy is half its own line: the schematic bitlines lacked the drawn wire
      - medium
-     - the data columns' wire estimate (spice/gen_parents.py) is set from the drawn pair's extraction; column 0 and the replica are simulated from the extraction in every committed bench
+     - the data columns' wire estimate (spice/gen_parents.py, 10 fF a bitline) is set from the drawn pair's extraction (C_BL 17.5 fF against 7.2 on the schematic); column 0 and the replica are simulated from the extraction in every committed bench that holds colpair
      - bench cratio (C_BL on the extraction); `make energy`; bench read_far (near against far column)
    * - L3.4
      - K = (C_RBL / C_BL) dV_trip cannot give the page's K / 7 of 162-210 mV: a model on that equation misses the 15 mV row
@@ -294,8 +294,8 @@ none) and arithmetic on the page's figures; its report says which finding rests 
    * - L3.5
      - At SAE's half-supply crossing the kick has not yet acted: at the decision (|SO - SOB| = VDD/5) the input is 11-17% smaller
      - medium
-     - the margin figure dv_sa_mv is taken when |SO - SOB| first reaches VDD/5; dv_sae_mv (the locked row's, at SAE half supply) stays as the specification words it
-     - bench read `dv_sa_mv`; rows `sense_input_margin` and `sense_input_margin_sf_cold`
+     - not confirmed as a loss: on the read slice the bitlines' differential when |SO - SOB| first reaches VDD/5 was larger than at SAE's half-supply crossing (485 against 321 mV at tt, schematic), the latch's regeneration coupling back into the floating bitlines, so that instant flatters the margin. The margin figure dv_sa_mv is |BL - BLB| at the input devices when SAE crosses half supply, signed, as issue 11 defines it; the latch's kick into its inputs is held to the offset by the offset bench's floating bitlines; t_decide_ps (SAE to VDD/5 apart) is printed
+     - bench read `dv_sa_mv`, `t_decide_ps`; rows `sense_input_margin` and `sense_input_margin_sf_cold`; row `sense_offset_sigma`
    * - L3.6
      - fs_hot at code 1: worst seed ~105-115 mV at decision (the page's 162 mV nominal and own spreads)
      - medium
@@ -341,3 +341,89 @@ none) and arithmetic on the page's figures; its report says which finding rests 
      - low
      - none for function; the datasheet states that the energy row holds at the corners' code, not at codes 6-7
      - doc/datasheet.md
+
+Review of the built macro (B1-B10) and of the revised plan (P1-P4)
+------------------------------------------------------------------
+
+The findings of the review that opened issue 11 (the specification's design review of the built
+macro and of the revised plan, B1-B10 and P1-P4), with what issue 11 built for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B1
+     - The isolated latch resolved 115-126 mV of the bitlines' 251-269 mV at tt, 54 of 250 mV at sf, 1.62 V, -40 C, where four of twenty seeds misread at code 1
+     - high
+     - a gate-input latch (StrongARM type) decides on the bitlines themselves: nothing is isolated and no sense node lags; a project row on the amplifier's input at the instant it decides (|BL - BLB| at its input devices when SAE crosses half supply), at every locked corner and at sf, 1.62 V, -40 C at sf_hot's code
+     - rows `sense_input_margin` and `sense_input_margin_sf_cold` (twenty seeds), `read_slice_mismatch_sf_cold`
+   * - B2
+     - Read energy 6.72 pJ, ~2 pJ of it fixed by the isolated latch
+     - high
+     - the isolation, ISOB and the out latches' SAE inverters are gone; the word line and the replica word lines end from the trip; the enable sits in the predecoder (P1); precharge 0.6 um, SAE's feet 0.6 um; a budget a block in doc/read_loop.md. The row is still missed: the amplifiers (~1.2 pJ, their latch sized for the offset row) and the control (~1.1 pJ) are over their budget (doc/failures.md, attempt 5)
+     - `make energy` against the budget; row `read_energy` (open in signoff/pending with its split)
+   * - B3
+     - The first read's differential collapsed on four ss_cold seeds
+     - high
+     - cause found: the isolated dummy amplifier's sense node on RBL kept whatever it held while ISOB was high (doc/failures.md item 30); the new amplifier has no isolated node. A second cause of a read-to-read step, found on the new loop, was the bench's own load cells at their metastable point (item 33), now set with .ic
+     - row `read_after_write` (read straight after a write less straight after a read, twenty seeds, every corner); rows `bitline_differential` and `sense_input_margin` (the smallest of the three reads)
+   * - B4
+     - The model was 19 mV off at tt: no coupling from ISOB into the bitlines
+     - medium
+     - the model's equations follow the new sense path (no isolation), each term from a block simulation in the same run, never fitted to the slice
+     - row `model_agreement` (every corner)
+   * - B5
+     - The read bench ran only on the extraction (`.ic` on a net only the extraction has)
+     - medium
+     - benches name only nets that both views hold (colpair's ports; the load cells outside colpair); `make views` runs each bench that holds colpair on both views and writes doc/views.md
+     - `make views` (recorded, not CI); doc/datasheet.md, both views side by side
+   * - B6
+     - No offset figure for the drawn amplifier
+     - medium
+     - bench offset_drawn: the amplifier inside colpair's extraction, forced bitline differential, bisection; the drawn amplifier, out latch and write driver are mirror-symmetric, every SO/SOB coupling matched within 0.017 fF (doc/failures.md item 36): +1.37 mV at tt against -0.65 on the schematic
+     - row `drawn_offset` (bench offset_drawn, tt, extraction)
+   * - B7
+     - Trim step from code 3 to 4 was 3.3% at ss_cold
+     - medium
+     - the lead's load sets F against the replica's K / n (doc/failures.md item 34): on the extraction every step from code 0 to 3 moves the differential 11.4-16.9% at the five corners; steps past code 3 are recorded by `make trim-sweep`
+     - row `trim_step` (every corner, the corner's code to the next); `make trim-sweep` (trim/sweep.md)
+   * - B8
+     - Input hold 290 ps at ss_cold against 200 ps
+     - low
+     - four inverters (dhold) ahead of each data register, which clocks behind the clock gate (doc/failures.md item 37); the project row tightened to 200 ps
+     - row `input_hold` (bench dff_timing, every corner)
+   * - B9
+     - The README opened without the block diagram
+     - low
+     - the README opens with what TORSA is, its block diagram, then the results table
+     - README.md
+   * - B10
+     - The model's worst of twenty was ~20 mV optimistic at every corner and blind to the ss_cold group
+     - high
+     - the model's spread comes from twenty seeded mismatch runs of the same block simulations (the cells, the replica cells, the control's and the replica path's gates); a recorded comparison against the read bench's worst seed
+     - `make model-spread` (doc/model_spread.md, in the datasheet)
+   * - P1
+     - The word line's end and the enable in the predecoder are two savings that cannot both be had
+     - medium
+     - chosen: the enable (ACCD) and the trip's end (KILL) in the predecoder, so one line of four swings an access; the word line falls three stages after KILL, ~110 ps after SAE at tt, and the bitline swing follows from it (doc/read_loop.md)
+     - bench read (events, doc/read_loop.md); `make energy`
+   * - P2
+     - The budget from the kept blocks sums past 3 pJ
+     - high
+     - every block a read clocks has its line in the budget of doc/read_loop.md; the measured split is held to it by `make energy`, and each block over it is named in doc/failures.md
+     - `make energy`
+   * - P3
+     - A negative bitline at 1.98 V would put devices past the kit's model range
+     - medium
+     - no write assist is built in issue 11 (signoff/pending, write-replica); the finding stands for that work
+     - signoff/pending (write-replica)
+   * - P4
+     - The work orders together break the 30-minute CI aim
+     - medium
+     - twenty seeds only on the rows that need them; the faults aim at nominal rows at one corner where they can (the sense pair's fault reruns the offset row, a short bench); the schematic comparison (`make views`), the model's spread (`make model-spread`) and the trim sweep are recorded make targets
+     - .ci/run's timing (tools/bench_times.py)

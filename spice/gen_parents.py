@@ -15,7 +15,7 @@ BITS = 16
 HERE = Path(__file__).resolve().parent
 
 # Wire estimates. Cell pitch assumed 2.6 um (rows) x 2.4 um (columns) on logic rules.
-C_BL = "18f"    # bitline: the drawn column pair adds ~18 fF a bitline over its schematic (metal2 past 16 cells and an 18.6 um periphery, drawn junctions)
+C_BL = "10f"    # bitline: the drawn column pair adds ~10 fF a bitline over its schematic (bench cratio, tt: C_BL 17.5 fF extracted against 7.2 on the schematic)
 C_WL = "5f"     # word line: 17 columns x 2.4 um ~ 41 um of metal1/poly strap at ~0.12 fF/um
 C_RWL = "2f"    # a replica word line: ~10 um of metal1 from replica_trim to the replica column
 C_CTL = "8f"    # PREB, SAE, WEN, DCLK: ~45 um of metal2 across 17 columns, + the run from the control

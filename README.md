@@ -5,10 +5,37 @@ load/store unit of a small processor core. It is hand-written transistor SPICE o
 nfet_01v8 and pfet_01v8, one supply (1.62-1.98 V), -40 to 85 C. Its read path is self-timed
 by a replica bitline with a 3-bit production trim: the replica word lines rise first and the
 data word line a fixed lead later; n = 8 - code replica cells discharge the replica bitline,
-whose trip closes the sense amplifiers' isolation (the freeze), fires sense-enable and ends the
-word lines. So the differential is the replica's discharge, and the code sets it
-(doc/read_loop.md). The specification's main figure is read access: at most 4.0 ns from the
-clock edge to latched data at the worst corner after trim.
+whose trip fires sense-enable and ends the word lines. The sense amplifiers are latches whose
+inputs are gates on the bitlines, so they decide on the bitlines' own differential, which is the
+replica's discharge set by the code (doc/read_loop.md). The specification's main figure is read
+access: at most 4.0 ns from the clock edge to latched data at the worst corner after trim.
+
+```
+       CLK   CS  WE  A3..A0            D15..D0                  TRIM2..0
+        |    |   |     |                  |                        |
+        |  +-v---v-----v--+     +---------v----------+             |
+        +->| 6 dff on CLK |     | 16 dhold, 16 dff   |             |
+        |  | (A, CS, WE)  |     | on DCLK (icg)      |             |
+        |  +--+---+----+--+     +---------+----------+             |
+        |  CSQ|WEQ|  AQ|                DQ|                        v
+   +----v-----v---v+   |  +---------------+---+      +-------------------+
+   | control       |   +->| row_decoder       |      | replica_trim      |
+   | D1, access    | ACCD | X10B = NAND3 with |      | copy of a row's   |
+   | latch, lead   |----->| ACCD, P10 = NOR2  |      | path; group word  |
+   | -> ACCD; RBL  | KILL | with KILL, row    |      | lines of 1, 1, 2  |
+   | trip -> SAE,  |----->| drivers           |      | and 4 cells       |
+   | KILL, RWLEN   |      +---------+---------+      +---------+---------+
+   +-+---+---+---^-+  RWLEN, KILL to replica_trim              |
+ PREB|SAE|WEN|   |RBL             | WL0..WL15                  | RWL0,1,2,4
+     v   v   v   |                v                            v
+   +-----------------------------------------------------------------------+
+   | array: colpair (drawn: data column 0 with its periphery; the replica  |
+   | column with dummy periphery on RBL) and columns 1-15, each 16 bit     |
+   | cells, precharge, sense_amp (a gate-input latch on BL and BLB),       |
+   | write_driver and out_latch                                            |
+   +-----------------------------------+-----------------------------------+
+                                       | Q15..Q0
+```
 
 Users: an SoC integrator and a test engineer. **doc/datasheet.md** is the datasheet: block
 diagram, ports, read and write timing, the self-timed loop and the trim, characteristics per

@@ -16,29 +16,30 @@ bench and run.
 ## 1. Block diagram
 
 ```
-          CLK  CS  WE  A3..A0        D15..D0                 TRIM2..0
-           |    |   |     |             |                        |
-           |  +-v---v-----v--+   +------v------+                 |
-           +->| 6 dff on CLK |   | icg -> 16   |                 |
-           |  | (A, CS, WE)  |   | dff on DCLK |                 |
-           |  +--+---+-----+-+   +------+------+                 |
-           |  CSQ|WEQ|  AQ |        DQ |                          v
-     +-----------------+  +-----------------+          +------------------+
-     | control         |  | row_decoder     |  WLEN    | replica_trim     |
-     | edge pulse ->   |->| NAND2 predecode |<---------| row-path copy,   |
-     | access latch,   |  | NOR3 + drivers  |          | group lines of   |
-     | lead -> WLEN,   |  +--------+--------+   RWLEN  | 1,1,2,4 cells    |
-     | trip -> ISOB,   |-----------|------------------>+--------+---------+
-     | SAE, end WLEN   |           | WL0..WL15                  | RWL0,1,2,4
-     +---+--+--+--+--+-+           v                            v
-   PREB  |  |  |  |  ^ RBL   +---------------------------------------------+
-   ISOB  |  |  |  |  +-------| array: colpair (drawn; data column 0 with    |
-   SAE   |  |  |  |          |   its periphery + replica column, dummy      |
-   WEN   v  v  v  v          |   periphery on RBL) and columns 1-15: 16     |
-   --------------------------|   bit cells, precharge, sense_amp,           |
-                             |   write_driver, out_latch each               |
-                             +----------------------+-----------------------+
-                                                    | Q15..Q0
+       CLK   CS  WE  A3..A0            D15..D0                  TRIM2..0
+        |    |   |     |                  |                        |
+        |  +-v---v-----v--+     +---------v----------+             |
+        +->| 6 dff on CLK |     | 16 dhold, 16 dff   |             |
+        |  | (A, CS, WE)  |     | on DCLK (icg)      |             |
+        |  +--+---+----+--+     +---------+----------+             |
+        |  CSQ|WEQ|  AQ|                DQ|                        v
+   +----v-----v---v+   |  +---------------+---+      +-------------------+
+   | control       |   +->| row_decoder       |      | replica_trim      |
+   | D1, access    | ACCD | X10B = NAND3 with |      | copy of a row's   |
+   | latch, lead   |----->| ACCD, P10 = NOR2  |      | path; group word  |
+   | -> ACCD; RBL  | KILL | with KILL, row    |      | lines of 1, 1, 2  |
+   | trip -> SAE,  |----->| drivers           |      | and 4 cells       |
+   | KILL, RWLEN   |      +---------+---------+      +---------+---------+
+   +-+---+---+---^-+  RWLEN, KILL to replica_trim              |
+ PREB|SAE|WEN|   |RBL             | WL0..WL15                  | RWL0,1,2,4
+     v   v   v   |                v                            v
+   +-----------------------------------------------------------------------+
+   | array: colpair (drawn: data column 0 with its periphery; the replica  |
+   | column with dummy periphery on RBL) and columns 1-15, each 16 bit     |
+   | cells, precharge, sense_amp (a gate-input latch on BL and BLB),       |
+   | write_driver and out_latch                                            |
+   +-----------------------------------+-----------------------------------+
+                                       | Q15..Q0
 ```
 
 | block | file | what it does |
@@ -46,13 +47,13 @@ bench and run.
 | bitcell | spice/bitcell.spice | 6T cell, pull-ups L 0.30, long pass gate (slow read, the replica term dominates the differential) |
 | replica_cell | spice/replica_cell.spice | the bit cell's six devices with the left inverter's input on SEL: tied to discharge RBL as a cell reading 0 |
 | precharge | spice/precharge.spice | PMOS precharge and equaliser, on while PREB is low |
-| sense_amp | spice/sense_amp.spice | voltage latch behind PMOS isolation (ISOB), NMOS foot on SAE; no offset trim |
-| write_driver | spice/write_driver.spice | cross-coupled driver, every path off while WEN is low |
-| out_latch | spice/out_latch.spice | holds Q; open only while SAE is high |
-| dff, icg | spice/dff.spice, spice/icg.spice | input registers; the 16 data registers are clocked only on writes |
-| row_decoder | spice/row_decoder.spice (generated) | 4 address bits to 16 word lines: NAND2 predecode, NOR3 with WLENB, two-stage driver |
+| sense_amp | spice/sense_amp.spice | gate-input latch (StrongARM type): input pair on BL and BLB, NMOS foot on SAE, reset on PREB; no offset trim |
+| write_driver | spice/write_driver.spice | cross-coupled driver, every path off while WEN is low (WEN's device next to the bitline) |
+| out_latch | spice/out_latch.spice | NAND2 set-reset latch on SO and SOB (both high between reads), then the Q driver; holds Q through writes and deselected cycles |
+| dff, icg, dhold | spice/dff.spice, spice/icg.spice, spice/dhold.spice | input registers; the 16 data registers are clocked only on writes, each behind a hold delay |
+| row_decoder | spice/row_decoder.spice (generated) | 4 address bits to 16 word lines: X10B = NAND3(A1, A0, ACCD), P10 = NOR2(X10B, KILL), P32 = AND(A3, A2), ROWB = NAND2(P10, P32), word-line driver |
 | replica_trim | spice/replica_trim.spice | a copy of a selected row's path and four group word lines RWL0, RWL1, RWL2, RWL4 (1, 1, 2, 4 replica cells) |
-| control | spice/control.spice | the self-timed loop: access latch, lead, trip, isolation, sense-enable, reset |
+| control | spice/control.spice | the self-timed loop: access latch, lead (ACCD), trip (TRIPS), sense-enable, kill (KILL), reset, precharge (PREB = ACC or SAE) |
 | colpair | layout/colpair.py (drawn), spice/colpair.spice (generated schematic) | data column 0 with its periphery and the replica column with a dummy periphery |
 
 ## 2. Ports
@@ -88,19 +89,19 @@ control, ~60 fF).
   inside  PREB  ~~\__/~~~~~~~~\____        (precharge off during the access, on again inside the cycle)
           RWL   ___/~~~~\_______           (replica word lines first)
           WL    _____/~~~~\_____           (data word line a lead later, ended by the trip)
-          ISOB  _________/~~~~~~~~\___     (isolation closes at the replica's trip: the freeze)
-          SAE   __________/~~~~\______     (sense-enable one gate later)
+          SAE   _________/~~~~~~\____     (sense-enable at the replica's trip: the amplifier decides)
 ```
 
-- Inputs: setup of A, CS and WE at most 101 ps and hold at most 112 ps; D may arrive up to 83 ps
-  after the edge and must hold 290 ps (its registers are clocked through the clock gate); all at
-  ss_cold, the worst corner (section 5, bench dff_timing). The march changes the inputs 2.5 ns
+- Inputs: setup at most 184 ps and hold at most 117 ps, both at ss_cold, the worst corner; the
+  data inputs pass a hold delay (dhold) ahead of their registers, which are clocked through the
+  clock gate (section 5, bench dff_timing). The march changes the inputs 2.5 ns
   from the edge.
 - A read: CLK's edge starts the access latch; the precharge turns off, the replica word lines
-  rise, the data word line follows a fixed lead later; the replica's trip closes the isolation
-  (the freeze) and fires sense-enable; the out latch takes the datum; the word lines end, the
-  precharge restores the bitlines, and the sense nodes are restored through the isolation before
-  the next edge. Events at tt and ss_cold, in ps after CLK: doc/read_loop.md.
+  rise, the data word line follows a fixed lead later; the replica's trip fires sense-enable, and
+  the sense amplifiers, whose inputs are gates on the bitlines, decide on the bitlines' own
+  differential; the out latch takes the datum; the trip ends the word lines in the predecoder,
+  and after SAE falls the precharge restores the bitlines and resets the amplifiers before the
+  next edge. Events at tt and ss_cold, in ps after CLK: doc/read_loop.md.
 - A write: the same access latch, the write driver on WEN, the word line pulse at code 7 (the
   longest, whatever TRIM holds); Q does not change (row q_unchanged_on_writes).
 - Cycle: 5.0 ns (200 MHz). Every corner writes and reads the checkerboard and its inverse over all
@@ -113,19 +114,20 @@ control, ~60 fF).
 
 The read is timed by the replica column (doc/read_loop.md has every event and the equation).
 The replica word lines rise first and the data word line a fixed lead later; n = 8 - code
-replica cells discharge the replica bitline RBL; its trip (TRIP = INV(RBL)) closes the sense
-amplifiers' isolation two gates later, which freezes the bitline differential, fires
-sense-enable and ends the word lines. The lead cancels most of the fixed delay from the trip to
-the freeze, so the differential at the freeze is about
+replica cells discharge the replica bitline RBL; its trip (TRIPS = INV(RBL)) fires sense-enable
+two gates later, and the sense amplifiers decide on |BL - BLB| at that instant; the same trip ends
+the word lines through KILL in the predecoder. The lead stands for the fixed delay from the trip
+to SAE, so the differential at SAE is about
 
-    dV_BL = (C_RBL / C_BL) . dV_trip / n + S . (t_freeze - t_lead) = K / n + F
+    dV_BL = (C_RBL / C_BL) . dV_trip / n + S . (t_TS - t_lead) = K / n + F
 
-where S is the data bitline's slope (the cell's read current over C_BL), t_freeze the gates from
-the trip to the isolation and t_lead the data word line's delay behind the replica's; the
-replica term K / n dominates (F 5-43 mV, doc/read_loop.md). Fewer cells (a higher code) give a larger
-differential and a later, slower read; the trim picks the fastest code that reads without error,
-plus one code of guard. The sense amplifier's nodes follow the bitlines through the isolation
-with a lag, so the latch resolves SO - SOB, 100-190 mV less than |BL - BLB| at the freeze.
+where S is the data bitline's slope (the cell's read current over C_BL), t_TS the gates from the
+trip to SAE and t_lead the data word line's delay behind the replica's. Fewer cells (a higher
+code) give a larger differential and a later, slower read; each code step moves the differential
+by 11-17% from code 0 to 3 (extracted colpair, nominal runs; row trim_step at the corners' code).
+The trim picks the fastest code that reads without error, plus one code of guard. Nothing is
+isolated: the amplifier's input is the bitlines themselves, with its own kick into them, and the
+offset bench holds that kick to the offset (section 5).
 
 The model (model/) predicts the differential and a read-failure probability for each code from
 block simulations at the corner (section 7); the controller's bench uses those predictions in

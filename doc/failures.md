@@ -197,3 +197,63 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     is off and whose inner nodes are reset to VDD between accesses. The read bench now reads row 0
     straight after a write and again straight after a read (row `read_after_write`, twenty seeds at
     every corner).
+
+31. **The trip inverters doubled the replica bitline's load.** The first cut of the new control put
+    two inverters on RBL (TRIPS for SAE and a second for KILL, 2.6 and 4.8 um of gate): C_RBL 14.1
+    fF against C_BL 7.15 on the schematic (bench cratio, tt; without the control the ratio was
+    1.00), and the replica tripped at half its intended rate. Fix: one trip inverter of 0.84/0.42
+    um on RBL; KILL is taken from TRIPS through KTB (C_RBL 8.48 fF on the schematic; 19.0 against
+    C_BL 17.5 fF on the extraction, ratio 1.085, `signoff sim signoff/torsa.toml cratio --corner tt
+    --samples 0`).
+32. **The gate-input amplifier's offset on floating bitlines.** With the offset bench driving the
+    amplifier from precharged, floating bitlines (the latch's kick acting on the column's load),
+    the first sizing (input pair 2.0 x 0.5 um, latch nfets 1.0 x 0.4, foot 1.5) gave a sigma of 27
+    mV over twenty seeds at tt, against the row's 20 (`signoff sim signoff/torsa.toml offset
+    --corner tt --samples 20 --schematic`). A 10 mV threshold shift on one device moved the offset
+    by 10.5 mV (input nfet), 18 mV (latch nfet) and 0.5 mV (latch pfet) (scratch copies of the
+    nominal run with a source in series with the gate); the latch nfets' sigma(Vt) is 7.4 mV at 1.0
+    x 0.4 um against 4.5 at 2.0 x 0.5 (40 instances at tt, scratch deck). Held inputs (1 pF on each
+    bitline) gave 31 mV: the floating bitlines' kick helps, it does not cause the offset. Fix:
+    latch nfets 2.0 x 0.5 um and a 0.6 um foot, which keeps the input pair near its threshold
+    while it integrates: 16.0 mV at tt, 13.6 (ss_cold), 18.4 (ff_hot), 16.8 (sf_hot), 15.3 (fs_hot)
+    (same command at each corner). Cost: ~15 fJ more a decision and a slower decision (t_resolve
+    115 to ~200 ps at tt).
+33. **The read bench's load cells sat at their metastable point.** The 15 other cells of rows 0
+    and 1 in benches/read_slice.inc were left to the operating point with both bitlines at vdd;
+    some sat near their metastable point and loaded the word line differently from read to read:
+    at ss_cold read 1 (row 0 straight after a write) gave 317.7 mV and read 3 (row 0 after a read)
+    272.2 mV, a 45 mV step that looked like B3 (design review) come back. Found by setting those
+    cells with .ic in a scratch copy (all three reads 272 mV). Fix: the bench sets their data, a
+    checkerboard, with .ic.
+34. **The trim's authority with the new loop.** The first lead (two minimum inverters, a NAND2 and
+    the driver) left the differential mostly F, the part no code moves: from code 1 to 2 it moved
+    6.9% at tt (bench trim_step on the schematic). Lengthening the lead with a 3 um gate load at
+    minimum stages gave 11-14% but a spread of 55-192 mV over twenty seeds at fs_hot (the word line
+    rose only 50-80 ps before SAE, with 5.6 ps of lead spread; scratch runs of the seeds' decks).
+    Fix: the lead's stages at twice the width and an 8 um gate load: on the extraction, codes 0 to
+    3 move the differential 15.6-16.9%, 11.4-14.3% and 14.9-16.4% a step over the five corners
+    (nominal read runs at codes 0-3, scratch copies of `signoff sim signoff/torsa.toml read
+    --corner C --samples 0`).
+35. **The replica bitline still swings to ground.** RBL crosses half supply ~90 ps after RWL0 at
+    tt (code 1, seven cells) and is at ground ~100 ps later, while the replica word lines fall
+    ~330 ps after that crossing (KTB, KILL, the replica's copy of P10, RRB, the group driver);
+    their fall couples RBL to -0.24 V. Ending the replica lines before RBL reaches ground would need
+    the end within ~100 ps of the trip, shorter than the kill path's four stages; at code 7 (one
+    cell, every write) RBL does stop above ground. Not changed; the swing is ~0.06 pJ of the
+    replica trim's and precharge's shares.
+36. **The drawn amplifier read 19 mV off.** On colpair's extraction the amplifier's offset was
+    -19.25 mV (bench offset_drawn, tt) against -0.70 on the schematic: the out latch and write
+    driver, drawn by the generic row pattern, gave SO ~0.16 fF more static load than SOB, and PREB's
+    bus ran 1.3 um from BLB alone (BLB-PREB 1.28 fF against BL-PREB 0.33), so PREB's rise lifted
+    BLB 37-56 mV more than BL (the read bench gave 292 mV on its 1-reads against 386 mV on its
+    0-read). Fix: out latch and write driver drawn mirror-symmetric, VSS and PREB on mirrored m3
+    bus pairs (reads 408/406/408 mV; offset -17.8 mV). The rest came from the amplifier's own
+    cross-coupling: SO's line ran next to the p row and PREB, SOB's next to the n row (SO 0.11 fF
+    more to VDD); the offset moves 90-180 mV per fF of SO/SOB imbalance. Fix: the lines cross on
+    the middle and TAIL and the stack nodes hop the gap on m2, every SO/SOB coupling matched within
+    0.017 fF: +1.37 mV (`signoff sim signoff/torsa.toml offset_drawn --corner tt --samples 0`).
+37. **Input hold 290 ps at ss_cold (design review B8).** The data registers clock on DCLK, the clock
+    gate's output, ~155 ps after CLK at ss_cold, on top of the register's own ~120 ps. Upsizing the
+    clock gate's NAND and driver bought 14 ps. Fix: four inverters (dhold) ahead of each data
+    register: input hold 68, 117, 45, 82 and 81 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot, setup
+    76-184 ps (`signoff sim signoff/torsa.toml dff_timing --corner C --samples 0`).

@@ -8,10 +8,11 @@ for about as long as the replica bitline took to trip, and the trim code, which 
 replica cells pull RBL down, sets the differential. Nothing is isolated: the amplifier decides on
 the bitlines' own differential, and no node of it is restored through a bitline.
 
-This page is the plan of issue 11's read path (the earlier loop, with a PMOS-isolated voltage latch,
-is in doc/failures.md and the history of this file). Figures marked "prototype" come from the
-first cut of the netlists on the schematic with the drawn pair's bitline wire estimated (18 fF on
-BL, BLB and RBL, as the extraction adds); they are the plan's starting point, not sign-off figures.
+This page is issue 11's read path, planned first and then built (the earlier loop, with a
+PMOS-isolated voltage latch, is in doc/failures.md and the history of this file). Figures marked
+"prototype" come from the first cut of the netlists on the schematic with the drawn pair's bitline
+wire estimated (18 fF on BL, BLB and RBL); figures marked "as built" from the netlists as they
+stand, with the drawn column pair's extraction.
 
 ## Blocks and signals
 
@@ -34,57 +35,71 @@ BL, BLB and RBL, as the extraction adds); they are the plan's starting point, no
   VSS; RBL carries a dummy sense amplifier (foot off) and a dummy write driver, so that C_RBL
   equals C_BL (design review R3).
 - sense_amp: a StrongARM latch. Input pair 2.0 x 0.5 um on BL and BLB, sources on a common node
-  TAIL, foot 1.5 um on SAE; latch nfets 1.0 x 0.4 um stacked on the input pair's drains (XL, XR),
-  latch pfets 0.42 x 0.3; four 0.42 um pfets reset SO, SOB, XL and XR to VDD while SAE is low.
-  BL's input device discharges SOB's side, so SO ends high on a 1.
+  TAIL, foot 0.6 um on SAE; latch nfets 2.0 x 0.5 um stacked on the input pair's drains (XL, XR),
+  latch pfets 0.42 x 0.3; five 0.42 um pfets reset SO, SOB, XL, XR and TAIL to VDD while PREB is
+  low. BL's input device discharges SOB's side, so SO ends high on a 1. (Planned with latch nfets
+  1.0 x 0.4 and a 1.5 um foot; the offset bench on floating bitlines gave 27 mV, item 32.)
 - out_latch: a NAND2 set-reset latch on SO and SOB (both high between reads; the one that falls
   sets it), with the SO/SOB devices at the bottom of each stack so both outputs carry the same load
   whatever the latch holds; then the Q driver. No SAE input: a write or a deselected cycle never
   fires SAE, so SO and SOB stay high and Q holds (design review R2).
-- Trip: TRIPS = INV(RBL), pfet-strong, switching above VDD/2. SAN = NAND2(TRIPS, SEN) with SEN =
-  ACC and not WE (settled before the trip), then the SAE driver for 16 amplifiers. KILL, a second
-  pfet-strong inverter on RBL, drives the four P10 gates and the replica's copy: the word line
-  falls four stages after RBL's trip, about one stage after SAE, and the replica word lines
-  likewise.
+- Trip: TRIPS = INV(RBL), 0.84/0.42 um, pfet-strong so it switches above VDD/2, and the one gate
+  on RBL (a second trip inverter doubled C_RBL, doc/failures.md item 31). SAN = NAND2(TRIPS, SEN)
+  with SEN = ACC and not WE (settled before the trip), then the SAE driver for 16 amplifiers' feet.
+  KILL = TRIPS two stages on (KTB nfet-strong, KILL's driver pfet-strong), into the four P10 gates
+  and the replica's copy: KILL rises with SAE, and the word line falls three stages later.
 - Reset (D2): an AOI21 of SAE (a read) or WE.KILL (a write), then two slow inverters, clears ACC:
   SEN falls, so SAE falls, PREB falls (precharge on), RBL recovers, TRIPS and KILL fall.
+- The lead: L1 and L2 (inverters of 1.68/0.84 um, L2 carrying an 8 um gate load), the NAND2 with
+  ACC and the ACCD driver. Its load sets F against the replica's K / n (item 34).
 
-## Events, read of a 0 straight after a read of a 1 (ps after CLK rises)
+## Events, read of a 1 straight after a read of a 0 (ps after CLK rises)
 
-Read bench, code 1, nominal run, prototype (`signoff sim signoff/torsa.toml read --corner CORNER
---samples 0 --schematic` and a copy of its deck with 18 fF on BL0, BLB0 and RBL and a wrdata of
-the signals, not committed). Half-supply crossings, 17 ns = 0.
+As built: read bench, code 1, nominal run on colpair's extraction (`signoff sim
+signoff/torsa.toml read --corner CORNER --samples 0`, then a copy of its run folder's deck with a
+wrdata of the signals, not committed), the third read (22 ns = 0). Half-supply crossings.
 
 | event | tt | ss_cold |
 |---|---|---|
-| CLK at half supply | 44 | 61 |
-| ACC rises | 381 | 570 |
-| RWLEN rises | 483 | 719 |
-| PREB rises (precharge off) | 531 | 789 |
-| ACCD rises (after the lead) | 650 | 970 |
-| RWL0 rises | 893 | 1365 |
-| RBL at half supply | 996 | 1494 |
-| WL1 rises | 1027 | 1539 |
-| TRIPS rises | 1056 | 1594 |
-| KILL rises | 1090 | 1639 |
-| SAE rises: the amplifier decides | 1150 | 1725 |
-| WL1 falls | 1214 | 1817 |
-| SO0 falls (resolved) | 1250 | 1850 |
-| RWL0 falls | 1257 | 1876 |
-| Q0 falls (half supply) | 1505 | 2231 |
-| ACC falls (reset) | 1581 | 2321 |
-| PREB falls (precharge on) | 1720 | 2510 |
-| SAE falls | 1868 | 2751 |
+| ACC rises | 347 | 524 |
+| RWLEN rises | 456 | 686 |
+| PREB rises (precharge off) | 554 | 822 |
+| ACCD rises (after the lead) | 634 | 956 |
+| RWL0 rises | 894 | 1380 |
+| RBL at half supply | 976 | 1483 |
+| WL0 rises | 1014 | 1536 |
+| TRIPS rises | 1064 | 1621 |
+| KTB falls | 1097 | 1671 |
+| SAN falls | 1101 | 1676 |
+| KILL rises | 1148 | 1753 |
+| SAE rises: the amplifier decides | 1154 | 1761 |
+| WL0 falls | 1262 | 1914 |
+| RWL0 falls | 1316 | 1984 |
+| SOB falls (resolved) | 1380 | 2038 |
+| ACC falls (reset) | 1599 | 2374 |
+| SAE falls | 1773 | 2631 |
+| Q0 rises (half supply) | 1875 | 2886 |
+| PREB falls (precharge on) | 1986 | 2934 |
 
-|BL - BLB| when SAE crosses half supply: 226 mV at tt, 291 mV at ss_cold (ff_hot 222, sf_hot 232,
-fs_hot 162 in the same runs). The word line falls 64 ps (tt) after SAE; the low bitline ends at
-1.20 V (tt). When SAE fires, the input pair's sources and drains fall and pull both floating
-bitlines down by ~0.25 V (the kick, common mode); SAE's fall gives most of it back.
+|BL - BLB| when SAE crosses half supply: 404 mV at tt, 497 mV at ss_cold (the same runs). The word
+line falls 108 ps (tt) and 153 ps (ss_cold) after SAE, so the low bitline ends at 0.78 V (tt) and
+0.56 V (ss_cold): the swing is about two and a half times the differential used. When SAE fires,
+the input pair's channels form and draw both floating bitlines down (the kick): the high bitline
+dips to 1.41 V at tt. RBL swings to ground and undershoots to -0.33 V when the replica word lines
+fall (item 35).
 
-Where the access time goes (tt, ss_cold): CLK to ACC 0.34 and 0.51 ns (D1, pulse, latch); ACC to
-the word line 0.65 and 0.97 ns (lead 0.13 and 0.17 ns, decoder 0.38 and 0.57 ns); word line to SAE
-0.12 and 0.19 ns; SAE to Q 0.36 and 0.51 ns. Read access in the prototype's march at tt: 1.59 ns
-(the last landing: 2.08 ns).
+Where the access time goes (tt, ss_cold): CLK to ACC 0.35 and 0.52 ns (D1, pulse, latch); ACC to
+RWL0 0.55 and 0.86 ns (RWLEN, the replica's copy of a row's path); RWL0 to SAE 0.26 and 0.38 ns
+(the replica's discharge to the trip, TRIPS, SAN, SAE); SAE to Q 0.72 and 1.13 ns (the decision on
+a 0.6 um foot, 0.23 and 0.28 ns to SO and SOB VDD/5 apart, then the out latch and Q). The march's
+read access: section "Rows" of the README (row read_access). Against the plan's 2.5 ns at ss_cold,
+the weak foot's slow decision and the out latch's three stages after it are where the time is.
+
+Over twenty seeds on the extraction at code 1 (`signoff sim signoff/torsa.toml read --corner C
+--samples 20`), the smallest read's differential spans 354-465 mV (tt), 444-600 (ss_cold), 335-405
+(ff_hot), 363-462 (sf_hot), 260-333 (fs_hot) and 549-746 at sf, 1.62 V, -40 C: no seed stands apart
+(the ss_cold group of design review B3 is gone), and a read straight after a write differs from a
+read straight after a read by at most 0.8 mV.
 
 ## The differential
 
@@ -100,7 +115,14 @@ driver; t_lead: the lead's NAND2 and inverter and two inverters ahead of them, a
 decoder and the replica's copy of it cancel). The lead is the trip path's gate types at its fanouts,
 so F follows the corners; with F small a code step from n to n - 1 moves dV_BL by up to 1/(n - 1)
 of itself (16.7% at code 1). Prototype, code 1: S . t_RBL(7) = 162-210 mV and F = 0 to +89 mV over
-the five corners (fs_hot has the longest lead and the weakest cell).
+the five corners (fs_hot has the longest lead and the weakest cell). As built, on the extraction
+(nominal read runs at codes 0 to 3, scratch copies of the read bench's deck): dV_BL at n = 8, 7, 6
+and 5 is 351, 406, 461 and 533 mV at tt and 427, 499, 556 and 639 mV at ss_cold, so a fit of
+K / n + F at n = 8 and 5 gives K = 2.4 V and F = 48 mV at tt, K = 2.8 V and F = 74 mV at ss_cold:
+the replica's term is most of the differential, and each step from code 0 to 3 moves it 11-17%
+at the five corners. K is larger than (C_RBL / C_BL) dV_trip (~1 V): the cell's current ramps
+up through the word line's edge while the replica's lines are already up, and TRIPS's own delay
+grows with RBL's slower fall at small n.
 
 The amplifier's input at the instant it decides is |BL - BLB| at its input devices when SAE crosses
 half supply, with its own kick in it: the margin row.
