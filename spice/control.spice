@@ -52,7 +52,7 @@ XL1P L1   RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd
 XL1N L1   RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XL2P L2   L1    VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
 XL2N L2   L1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=0 as=0 pd=0 ps=0
+XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=0 as=0 pd=0 ps=0
 XLP1 LDN  L2    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XLP2 LDN  ACC   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XLN1 LDN  L2    LDS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.6 ps=0.3
