@@ -48,10 +48,14 @@ XVN RWLEN ACCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * NAND2 and SAE driver at their fanouts, so the data word line starts the trip's path to SAE after
 * the replica's and the differential is the replica's discharge at every corner; ACCD falls two
 * stages after the reset
+* L1 and L2 at twice minimum width: at minimum, their mismatch spread the differential 55-192 mV
+* over twenty seeds at fs_hot (doc/failures.md item 34)
 XL1P L1   RWLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
 XL1N L1   RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XL2P L2   L1    VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
 XL2N L2   L1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+* 14 um of gate on L2: the lead also stands for TRIPS's own delay on RBL's slow edge; lighter, the
+* differential was mostly F and a code step moved it 7-11% (item 34)
 XL2C VSS  L2    VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=0 as=0 pd=0 ps=0
 XLP1 LDN  L2    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XLP2 LDN  ACC   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3

@@ -130,24 +130,27 @@ half supply, with its own kick in it: the margin row.
 ## Energy budget per read (tt, 1.8 V, the march's checkerboard)
 
 The budget is set before building; `make energy` (tools/energy.py) measures each block's supply in
-the march and holds it to this table. "Prototype" is the first cut of this loop's netlists in the
+the march and holds it to this table. The drawn column pair's row was added once its extraction
+ran in the march (it holds column 0's share of the amplifiers, precharge and out latches, taken
+from their rows, and the control's budget was cut by 0.05 pJ to keep the total). "Prototype" is the first cut of this loop's netlists in the
 march on the schematic (`signoff sim signoff/torsa.toml march --corner tt --schematic`, then
 `python3 tools/energy.py`): 4.11 pJ. The old loop measured 6.72 pJ (.ci/run of f92f790).
 
 | block (make energy) | what swings each read | C x V x swing | budget, pJ |
 |---|---|---|---|
-| sense amplifiers | 16 x: SO or SOB to 0, XL, XR and TAIL to 0, all restored on PREB | 16 x ~25 fF x 1.8 x 1.8 | 0.90 |
-| control | SAE (16 feet and wire, ~60 fF), PREB (17 precharges and 16 amplifiers' resets, ~60 fF), ACCD, KILL, RWLEN, TRIPS, SAN, the access latch and D1, D2 | ~170 fF x 1.8 x 1.8 | 0.55 |
-| out latches | 8 rising Q x 13.5 fF; one latch node a bit | 8 x 13.5 fF + 16 x 3 fF, x 1.8 x 1.8 | 0.40 |
+| sense amplifiers | 16 x: SO or SOB to 0, XL, XR and TAIL to 0, all restored on PREB | 16 x ~25 fF x 1.8 x 1.8 | 0.85 |
+| control | SAE (16 feet and wire, ~60 fF), PREB (17 precharges and 16 amplifiers' resets, ~60 fF), ACCD, KILL, RWLEN, TRIPS, SAN, the access latch and D1, D2 | ~170 fF x 1.8 x 1.8 | 0.50 |
+| out latches | 8 rising Q x 13.5 fF; one latch node a bit | 8 x 13.5 fF + 16 x 3 fF, x 1.8 x 1.8 | 0.38 |
 | row decoder | X10B, P10, ROWB, WL (~100 fF), address stages | ~110 fF x 1.8 x 1.8 | 0.30 |
 | replica trim | RX, RP, RRB and the replica word lines at code 1 (~70 fF) | ~70 fF x 1.8 x 1.8 | 0.15 |
-| precharge | 16 x C_BL (~25 fF) x 1.8 V x the low bitline's swing (~0.5 V), and RBL (~25 fF x 1.8 x 1.8) | 0.36 + 0.08 | 0.25 |
+| precharge | 16 x C_BL (~25 fF) x 1.8 V x the low bitline's swing (~0.5 V), and RBL (~25 fF x 1.8 x 1.8) | 0.36 + 0.08 | 0.22 |
 | flip-flops | CLK into 6 registers, their clock inverters and the address bits | | 0.10 |
 | clock gate | CLK into the gate (the data registers' clock stays low in a read) | | 0.03 |
 | hold delays | nothing in a read unless D moves | | 0.00 |
 | write drivers | nothing in a read (WEN low) | | 0.01 |
 | bit cells | nothing but the read cell's current (counted in the precharge's restore) | | 0.01 |
 | replica cells | likewise | | 0.00 |
+| column pair (drawn) | column 0's amplifier, precharge, write driver and out latch and the replica column, simulated from the extraction as one block (their share of the rows above) | | 0.15 |
 | total | | | 2.70 |
 
 The levers, block by block: a smaller amplifier at the same offset sigma (the pair by the kit's
