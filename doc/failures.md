@@ -257,3 +257,21 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     clock gate's NAND and driver bought 14 ps. Fix: four inverters (dhold) ahead of each data
     register: input hold 68, 117, 45, 82 and 81 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot, setup
     76-184 ps (`signoff sim signoff/torsa.toml dff_timing --corner C --samples 0`).
+38. **Read energy still above 3.0 pJ (attempt 5).** The new read path (no isolation, the word lines
+    ended from the trip in the predecoder, precharge 0.6 um, feet 0.6 um) reads at 4.47 pJ at tt
+    (`make energy`: the march at tt on colpair's extraction, then tools/energy.py; the schematic
+    gives 4.16, `make views`), against 6.72 for the isolated loop. Every block but the clock gate is
+    over its budget in doc/read_loop.md: control 1.29 against 0.50 (PREB on 17 precharges and 16
+    amplifiers' five reset pfets, ~60 um of gate; KILL on the four P10 gates; the lead's 14 um load;
+    SAE; the slow D1 and D2 stages on every cycle), sense amplifiers 1.01 against 0.85 (the latch
+    nfets at 2.0 x 0.5 um that the offset row asks for, item 32; XL, XR and TAIL to ground and back
+    every read), out latches 0.48 against 0.38 (Q's 12 fF load on the eight toggling bits), row
+    decoder 0.40 against 0.30, precharge 0.35 against 0.22 (the low bitline swings ~1.0 V at tt
+    because the word line falls ~110 ps after SAE, three stages after KILL; and the amplifiers'
+    kick pulls the high bitline ~0.4 V down, restored by the precharge), flip-flops 0.34 against
+    0.10 (the six address-path registers' clock inverters every cycle), replica trim 0.33 against
+    0.15 (the row copy's half-size load; RBL to ground, item 35), the drawn pair 0.23 against 0.15.
+    What is left: the amplifier's kick and internal swing are the price of its offset at this input
+    area; the word line's end needs a stage fewer after the trip (the P1 trade: KILL on the row
+    drivers costs more than it saves at 16 rows); PREB's reset gates and the registers' clocks are
+    the control's and flip-flops' largest lines. The row stands unmet with its best figure.
