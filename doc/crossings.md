@@ -7,8 +7,8 @@ run (no mismatch), at points of process, supply, temperature and passives that t
 locked corners do not hold, and at every process's four supply and temperature ends
 and its locked corner.
 
-- Command: `make crossings` (`python3 tools/crossings.py`), 2026-12-25 18:51; wall time 2.6 min, CPU time 5.0 min (ngspice and signoff, at most 2 runs at a time).
-- Commit 30a2f30 with uncommitted changes in signoff/pending.
+- Command: `make crossings` (`python3 tools/crossings.py`), 2026-12-26 07:39; wall time 6.0 min, CPU time 11.6 min (ngspice and signoff, at most 2 runs at a time).
+- Commit e8dc2ec with uncommitted changes in trim/sweep.md.
 - Runs: `signoff sim build/crossings/crossings.toml snm offset cratio read --corner x_tt_162_85_typ,x_tt_162_m40_typ,x_tt_198_85_typ,x_tt_198_m40_typ,tt,x_ss_162_85_high,ss_cold,x_ss_198_85_high,x_ss_198_m40_high,x_ff_162_85_low,x_ff_162_m40_low,ff_hot,x_ff_198_m40_low,sf_hot,x_sf_162_m40_high,x_sf_198_85_high,x_sf_198_m40_high,fs_hot,x_fs_162_m40_low,x_fs_198_85_low,x_fs_198_m40_low,x_ff_198_85_high,x_ss_162_m40_low --samples 0 -j 2 --out build/crossings/sim` (exit 0); reads at another code than the deck's under build/crossings/runs/POINT/codeK/.
 - Trim code: for each process, the read slice at 1.62 V and 85 C, code by code from 0; the first code whose dv_sae_mv is at least 115 mV, plus one of guard (trim/sweep.py's rule, one nominal run a code). Every read of that process runs at that code.
 - A figure is printed beside the limit of the row that names it; 'outside' marks one outside that limit; FAIL marks a run that printed an error line (with the figure it printed, if any) or a figure missing or garbled. Rows on twenty seeds are seen here at one nominal run.
@@ -17,11 +17,11 @@ and its locked corner.
 
 | process | point | dv_sae_mv by code | code |
 |---|---|---|---|
-| tt | x_tt_162_85_typ | 0: 197.4 | 1 |
-| ss | x_ss_162_85_high | 0: 198 | 1 |
-| ff | x_ff_162_85_low | 0: 199.3 | 1 |
-| sf | sf_hot | 0: 198.7 | 1 |
-| fs | fs_hot | 0: 192.7 | 1 |
+| tt | x_tt_162_85_typ | 0: 195 | 1 |
+| ss | x_ss_162_85_high | 0: 216.9 | 1 |
+| ff | x_ff_162_85_low | 0: 168.7 | 1 |
+| sf | sf_hot | 0: 234.2 | 1 |
+| fs | fs_hot | 0: 169.5 | 1 |
 
 ## Outside a limit
 
@@ -33,32 +33,32 @@ and its locked corner.
 
 ## Figures
 
-| point | process | V | C | passives | code | snm.read_snm_mv | offset.vos_mv | cratio.c_ratio | cratio.c_bl_ff | cratio.c_rbl_ff | read.reads_correct | read.dv_sae_mv | read.bl_restore_mv | read.bl_next_edge_v | read.t_sae_ns | why |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| limit | | | | | | at least 150 mV | sigma of 20 seeds at most 20 mV | 0.9 to 1.1 ratio |  |  | = 2 reads | at least 100 mV | at most 50 mV |  |  | |
-| x_tt_162_85_typ | tt | 1.62 | 85 | typical | 1 | 454.2 | 0.1282 | 1.059 | 46.37 | 49.12 | 2 | 222.1 | 0.428 | 1.62 | 1.376 | trim point |
-| x_tt_162_m40_typ | tt | 1.62 | -40 | typical | 1 | 454.8 | -0.09155 | 1.056 | 43.24 | 45.66 | 2 | 268.1 | 0.305 | 1.62 | 1.369 | an end, at the trim code |
-| x_tt_198_85_typ | tt | 1.98 | 85 | typical | 1 | 519.7 | 0.1282 | 1.061 | 46.63 | 49.49 | 2 | 261.2 | 0.211 | 1.98 | 0.9968 | an end, at the trim code |
-| x_tt_198_m40_typ | tt | 1.98 | -40 | typical | 1 | 543.5 | -0.01831 | 1.056 | 45.11 | 47.62 | 2 | 307 | 0.133 | 1.98 | 0.8985 | an end, at the trim code |
-| tt | tt | 1.8 | 27 | typical | 1 | 497.9 | 0.1282 | 1.058 | 45.6 | 48.24 | 2 | 255.3 | 0.224 | 1.8 | 1.115 | the locked corner |
-| x_ss_162_85_high | ss | 1.62 | 85 | high | 1 | 466 | -0.01831 | 1.057 | 46.32 | 48.95 | 2 | 222.7 | 1.601 | 1.618 | 1.618 | trim point |
-| ss_cold | ss | 1.62 | -40 | high | 1 | 460.7 | -0.09155 | 1.054 | 42.93 | 45.25 | 2 | 266.5 | 1.934 | 1.618 | 1.624 | an end, at the trim code; the locked corner |
-| x_ss_198_85_high | ss | 1.98 | 85 | high | 1 | 537.7 | -0.05493 | 1.057 | 46.75 | 49.44 | 2 | 260.6 | 0.315 | 1.98 | 1.15 | an end, at the trim code; slow at high supply, hot |
-| x_ss_198_m40_high | ss | 1.98 | -40 | high | 1 | 560.6 | -0.09155 | 1.049 | 45.63 | 47.87 | 2 | 305.8 | 0.19 | 1.98 | 1.034 | an end, at the trim code; slow and cold, at high supply |
-| x_ff_162_85_low | ff | 1.62 | 85 | low | 1 | 440.6 | 0.531 | 1.069 | 46.27 | 49.47 | 2 | 223.4 | 0.251 | 1.62 | 1.186 | trim point; fast and hot at low supply |
-| x_ff_162_m40_low | ff | 1.62 | -40 | low | 1 | 445.3 | 0.01831 | 1.058 | 43.49 | 46.01 | 2 | 286.1 | 0.176 | 1.62 | 1.167 | an end, at the trim code; fast and cold at low supply |
-| ff_hot | ff | 1.98 | 85 | low | 1 | 500.8 | 0.5676 | 1.069 | 46.47 | 49.66 | 2 | 270.1 | 0.147 | 1.98 | 0.8772 | an end, at the trim code; the locked corner |
-| x_ff_198_m40_low | ff | 1.98 | -40 | low | 1 | 522.4 | 0.2747 | 1.058 | 44.58 | 47.18 | 2 | 326.7 | 0.095 | 1.98 | 0.7919 | an end, at the trim code; fast and cold |
-| sf_hot | sf | 1.62 | 85 | high | 1 | 408.7 | 0.01831 | 1.057 | 45.31 | 47.91 | 2 | 226.7 | 0.392 | 1.62 | 1.399 | trim point; the locked corner |
-| x_sf_162_m40_high | sf | 1.62 | -40 | high | 1 | 406.6 | -0.1648 | 1.061 | 40.77 | 43.25 | 2 | 257.9 | 0.492 | 1.62 | 1.466 | an end, at the trim code; sf at the other temperature end |
-| x_sf_198_85_high | sf | 1.98 | 85 | high | 1 | 466.7 | 0.05493 | 1.06 | 45.86 | 48.62 | 2 | 270.5 | 0.182 | 1.98 | 1.002 | an end, at the trim code |
-| x_sf_198_m40_high | sf | 1.98 | -40 | high | 1 | 489.4 | -0.1282 | 1.053 | 44.73 | 47.1 | 2 | 294.9 | 0.117 | 1.98 | 0.9283 | an end, at the trim code |
-| fs_hot | fs | 1.62 | 85 | low | 1 | 484.6 | 0.238 | 1.065 | 47.63 | 50.74 | 2 | 214.8 | 0.48 | 1.62 | 1.379 | trim point; the locked corner |
-| x_fs_162_m40_low | fs | 1.62 | -40 | low | 1 | 478.8 | -0.01831 | 1.047 | 45.08 | 47.18 | 2 | 265.7 | 0.31 | 1.62 | 1.318 | an end, at the trim code; fs at the other temperature end |
-| x_fs_198_85_low | fs | 1.98 | 85 | low | 1 | 564.4 | 0.1648 | 1.066 | 47.75 | 50.88 | 2 | 256.7 | 0.235 | 1.98 | 0.9999 | an end, at the trim code |
-| x_fs_198_m40_low | fs | 1.98 | -40 | low | 1 | 586.6 | 0.09155 | 1.055 | 45.58 | 48.1 | 2 | 294.8 | 0.146 | 1.98 | 0.8835 | an end, at the trim code |
-| x_ff_198_85_high | ff | 1.98 | 85 | high | 1 | 500.8 | 0.5676 | 1.069 | 46.47 | 49.66 | 2 | 270.1 | 0.147 | 1.98 | 0.8772 | passives high against fast devices |
-| x_ss_162_m40_low | ss | 1.62 | -40 | low | 1 | 460.7 | -0.09155 | 1.054 | 42.93 | 45.25 | 2 | 266.5 | 1.934 | 1.618 | 1.624 | passives low against slow devices |
+| point | process | V | C | passives | code | snm.read_snm_mv | offset.vos_mv | cratio.c_ratio | cratio.c_bl_ff | cratio.c_rbl_ff | read.reads_correct | read.dv_sae_mv | read.bl_restore_mv | read.bl_next_edge_v | read.t_sae_ns | read.dv_sa_mv | read.dv_write_read_mv | why |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | | | | at least 150 mV | sigma of 20 seeds at most 20 mV | 0.9 to 1.1 ratio |  |  | = 3 reads | at least 100 mV | at most 50 mV |  |  | at least 100 mV | -15 to 15 mV | |
+| x_tt_162_85_typ | tt | 1.62 | 85 | typical | 1 | 454.2 | -1.78 | 1.086 | 17.95 | 19.5 | 3 | 240.1 | 0.001 | 1.62 | 1.417 | 240.1 | -0.0237 | trim point |
+| x_tt_162_m40_typ | tt | 1.62 | -40 | typical | 1 | 454.8 | -0.402 | 1.08 | 17.78 | 19.21 | 3 | 317.7 | 0 | 1.62 | 1.47 | 317.7 | 0.1748 | an end, at the trim code |
+| x_tt_198_85_typ | tt | 1.98 | 85 | typical | 1 | 519.7 | -3.625 | 1.091 | 17.61 | 19.21 | 3 | 276.5 | 0.001 | 1.98 | 1.008 | 276.5 | 0.1831 | an end, at the trim code |
+| x_tt_198_m40_typ | tt | 1.98 | -40 | typical | 1 | 543.5 | -0.6265 | 1.083 | 17.48 | 18.92 | 3 | 355.1 | 0 | 1.98 | 0.9371 | 355.1 | 0.3593 | an end, at the trim code |
+| tt | tt | 1.8 | 27 | typical | 1 | 497.9 | -1.208 | 1.085 | 17.71 | 19.21 | 3 | 287.6 | 2.22e-13 | 1.8 | 1.153 | 287.6 | 0.1443 | the locked corner |
+| x_ss_162_85_high | ss | 1.62 | 85 | high | 1 | 466 | -1.913 | 1.081 | 18.25 | 19.73 | 3 | 263.7 | 0.042 | 1.62 | 1.67 | 263.7 | -0.3657 | trim point |
+| ss_cold | ss | 1.62 | -40 | high | 1 | 460.7 | -0.4715 | 1.076 | 18.1 | 19.48 | 3 | 347.4 | 0.117 | 1.62 | 1.758 | 347.4 | -0.3472 | an end, at the trim code; the locked corner |
+| x_ss_198_85_high | ss | 1.98 | 85 | high | 1 | 537.7 | -3.532 | 1.085 | 17.89 | 19.41 | 3 | 300.8 | 0 | 1.98 | 1.165 | 300.8 | 0.1464 | an end, at the trim code; slow at high supply, hot |
+| x_ss_198_m40_high | ss | 1.98 | -40 | high | 1 | 560.6 | -0.915 | 1.082 | 17.7 | 19.15 | 3 | 373.4 | 0 | 1.98 | 1.083 | 373.4 | 0.219 | an end, at the trim code; slow and cold, at high supply |
+| x_ff_162_85_low | ff | 1.62 | 85 | low | 1 | 440.6 | -1.646 | 1.091 | 17.64 | 19.24 | 3 | 212.2 | 0.004 | 1.62 | 1.217 | 212.2 | -0.011 | trim point; fast and hot at low supply |
+| x_ff_162_m40_low | ff | 1.62 | -40 | low | 1 | 445.3 | 0.037 | 1.087 | 17.42 | 18.93 | 3 | 285.1 | 0 | 1.62 | 1.243 | 285.1 | 0.358 | an end, at the trim code; fast and cold at low supply |
+| ff_hot | ff | 1.98 | 85 | low | 1 | 500.8 | -3.646 | 1.098 | 17.29 | 18.99 | 3 | 246.9 | 0.003 | 1.98 | 0.8871 | 246.9 | 0.4008 | an end, at the trim code; the locked corner |
+| x_ff_198_m40_low | ff | 1.98 | -40 | low | 1 | 522.4 | -0.112 | 1.091 | 17.14 | 18.7 | 3 | 306.9 | 0 | 1.98 | 0.8198 | 306.9 | 0.048 | an end, at the trim code; fast and cold |
+| sf_hot | sf | 1.62 | 85 | high | 1 | 408.7 | -1.589 | 1.081 | 17.42 | 18.82 | 3 | 288.6 | 0.002 | 1.62 | 1.469 | 288.6 | 0.1044 | trim point; the locked corner |
+| x_sf_162_m40_high | sf | 1.62 | -40 | high | 1 | 406.6 | -0.482 | 1.082 | 17.22 | 18.63 | 3 | 435.5 | 0.007 | 1.62 | 1.621 | 435.5 | 0.1335 | an end, at the trim code; sf at the other temperature end |
+| x_sf_198_85_high | sf | 1.98 | 85 | high | 1 | 466.7 | -3.312 | 1.091 | 17.04 | 18.58 | 3 | 320.8 | 0.001 | 1.98 | 1.031 | 320.8 | 0.1644 | an end, at the trim code |
+| x_sf_198_m40_high | sf | 1.98 | -40 | high | 1 | 489.4 | -0.56 | 1.081 | 17 | 18.38 | 3 | 433.1 | 0 | 1.98 | 0.9868 | 433.1 | 0.253 | an end, at the trim code |
+| fs_hot | fs | 1.62 | 85 | low | 1 | 484.6 | -2.243 | 1.091 | 18.49 | 20.17 | 3 | 209.3 | 0.009 | 1.62 | 1.394 | 209.3 | 0.0378 | trim point; the locked corner |
+| x_fs_162_m40_low | fs | 1.62 | -40 | low | 1 | 478.8 | -0.2525 | 1.081 | 18.32 | 19.8 | 3 | 255.9 | 0 | 1.62 | 1.38 | 255.9 | 0.1096 | an end, at the trim code; fs at the other temperature end |
+| x_fs_198_85_low | fs | 1.98 | 85 | low | 1 | 564.4 | -4.272 | 1.092 | 18.16 | 19.83 | 3 | 241.3 | 0.008 | 1.98 | 0.9975 | 241.3 | 0.2087 | an end, at the trim code |
+| x_fs_198_m40_low | fs | 1.98 | -40 | low | 1 | 586.6 | -0.9105 | 1.084 | 17.97 | 19.48 | 3 | 283.6 | 0 | 1.98 | 0.902 | 283.6 | 0.1891 | an end, at the trim code |
+| x_ff_198_85_high | ff | 1.98 | 85 | high | 1 | 500.8 | -3.646 | 1.098 | 17.29 | 18.99 | 3 | 246.9 | 0.003 | 1.98 | 0.8871 | 246.9 | 0.4008 | passives high against fast devices |
+| x_ss_162_m40_low | ss | 1.62 | -40 | low | 1 | 460.7 | -0.4715 | 1.076 | 18.1 | 19.48 | 3 | 347.4 | 0.117 | 1.62 | 1.758 | 347.4 | -0.3472 | passives low against slow devices |
 
 ## Passives
 
