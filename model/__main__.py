@@ -1,11 +1,12 @@
 """`python3 -m model`: the model bench at the corner signoff names, or --predict-only --table FILE.
 
 Block simulations (model/blocks.py) of the nominal die, then for each code and each of the read
-bench's first two reads (read 1: row 0, a 1, BLB falls; read 2: row 1, a 0, BL falls) the
-equations of model/read.py; a code's figure is the smaller of its two reads, as the read bench's
-dv_sae_mv. Then twenty seeded dies (the kit's mismatch on, seeds 1-20) through the same timing,
-replica, fire and edge blocks and equations: each code's worst of twenty and sigma. Then the
-read slice at the corner's code, and dv_error_mv = predicted - simulated. Any failure exits 1.
+bench's two rows (row 0 holds a 1: BLB falls; row 1 holds a 0: BL falls) the equations of
+model/read.py; a code's figure is the smaller of its two, as the read bench's dv_sae_mv is the
+smallest of its reads. Then twenty seeded dies (the kit's mismatch on, seeds 1-20), each through the
+same timing, replica, fire and edge blocks and equations at the corner's code; each die's deviation
+from the nominal die there is carried to every code: each code's worst of twenty, sigma and p_fail. Then the read slice at the corner's code, and dv_error_mv = predicted - simulated.
+Any failure exits 1. MODEL_JOBS sets how many ngspice runs go at once (2).
 """
 
 import argparse
@@ -35,11 +36,11 @@ def rises(t, v, level):
 class Die:
     """One die's timing blocks and the events that the equations take from them."""
 
-    def __init__(self, c, code, v_trip, header=None, tag="", tmax=blocks.TMAX):
+    def __init__(self, c, code, v_trip, header=None, tag="", codes=blocks.CODES):
         v = c.vdd
-        self.w = w = blocks.timing(c, code, header, tag, tmax)
-        self.rbl = blocks.replica(c, w, header, tag, tmax)
-        self.sae = blocks.fire(c, w, self.rbl, header, tag, tmax)
+        self.w = w = blocks.timing(c, code, header, tag)
+        self.rbl = blocks.replica(c, w, header, tag, codes=codes)
+        self.sae = blocks.fire(c, w, self.rbl, header, tag, codes=codes)
         edges = rises(w["t"], w["clk"], v / 2)
         edges = edges[edges > blocks.EDGE - 0.5e-9]
         if len(edges) == 0:
@@ -52,7 +53,7 @@ class Die:
         self.level = float(np.interp(e["t0"], w["t"], (w["bl"] + w["blb"]) / 2))
         self.ev = {}
         for r, (low, high) in blocks.READS.items():
-            for k in blocks.CODES:
+            for k in codes:
                 tr, vr = self.rbl[k]
                 ts, vs = self.sae[k]
                 f = dict(e)
@@ -65,7 +66,7 @@ class Die:
                 f["t_rbl"] = f["trip"] - f["rwl"]
                 f["t_ts"] = f["sae"] - f["trip"]
                 self.ev[(k, r)] = f
-        self.edges = blocks.edge(c, w, {r: self.level for r in blocks.READS}, header, tag, tmax)
+        self.edges = blocks.edge(c, w, {r: self.level for r in blocks.READS}, header, tag)
 
 
 def follow(die, k, r, tabs, caps, kick, ref):
@@ -105,12 +106,12 @@ def predict(c, seeds=SEEDS, jobs=JOBS):
     kick = read.kick_table(*blocks.kick(c, nom.w, nom.sae[code0], nom.level))
     vos = blocks.offset(c, caps["c_bl"] * 1e-15)
     s_os = float(np.std(vos, ddof=1)) * 1e-3
-    # the seeded dies at the longer step, each taken against the nominal die at that step
+    # the twenty seeded dies, each through the same blocks and equations at the corner's code (the
+    # replica and fire blocks of all eight codes would double their time)
     dies = []
     if len(seeds):
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            dies = list(pool.map(lambda s: Die(c, code0, vt, c.mismatch_header(s) if s else None,
-                                               f"_s{s}", blocks.TMAX_SEED), [0, *seeds]))
+            dies = list(pool.map(lambda s: Die(c, code0, vt, c.mismatch_header(s), f"_s{s}", [code0]), seeds))
 
     def dv_die(d, k):
         return min(follow(d, k, r, (cell, cell_hi), caps, kick, ref)[0] for r in blocks.READS)
@@ -127,8 +128,8 @@ def predict(c, seeds=SEEDS, jobs=JOBS):
                           "t_rbl_eq": read.t_rbl(caps["c_rbl"] * 1e-15, e["v0_rbl"], vt, 8 - k, i_rep)})
         low = min(reads, key=lambda x: x["dv"])
         if dies:
-            base = dv_die(dies[0], k)
-            spread = np.array([low["dv"] + dv_die(d, k) - base for d in dies[1:]])
+            # each die's deviation from the nominal die at the corner's code, carried to code K
+            spread = np.array([low["dv"] + dv_die(d, code0) - dv_die(nom, code0) for d in dies])
         else:
             spread = np.array([low["dv"]])
         sigma = float(np.std(spread, ddof=1)) if len(spread) > 1 else 0.0

@@ -17,8 +17,9 @@ replica  colpair alone under each code's replica word lines from timing (the gro
          replica bitline's discharge by n = 8 - code cells
 fire     the control alone, clocked by timing's CLK, CS and WE, its RBL input driven by each
          code's replica bitline, SAE loaded as in the read slice: TRIPS, SAN and the SAE driver
-edge     the bit cell with both bitlines held at their level before the read, under each read's
-         word line from timing: the read current through the word line's rise, low and high side
+edge     the bit cell with both bitlines held at their level before the read, under the word line
+         from timing, one cell for each of the read bench's two rows: the read current through the
+         word line's rise, low and high side
 kick     the sense amplifier with its bitlines held apart by a set of differentials, fired by
          fire's SAE: the charge its input pair draws from each bitline before SAE is up
 offset   sense amplifiers with the kit's mismatch on, one fixed seed, each its own instance on
@@ -42,11 +43,18 @@ CODES = range(8)
 # read 1, row 0 holding a 1 (BLB falls); read 2, row 1 holding a 0 (BL falls)
 READS = {1: ("blb", "bl"), 2: ("bl", "blb")}
 EDGE = 7e-9             # the clock edge the model follows
-T_WIN = 6e-9            # replica, fire, edge and kick start here: the write is over, CLK is low
-T_LATE = 2.6e-9         # timing's RBL input falls this long after each clock edge: after every trip
+T_WIN = 6.8e-9          # replica, fire, edge and kick start here: the write is over, CLK is low
+# timing's RBL input falls this long after the write's clock edge (its word line then stays up longer
+# than the write's own trip at every corner) and is back up 1.2 ns later, so the reset and the
+# precharge are over 1.8 ns before the read's edge; it falls T_LATE after the read's edge, after
+# every code's trip
+T_WRITE = 2.0e-9
+T_LATE = 2.6e-9
 T_STOP = EDGE + T_LATE  # the word lines stay up until then
-TMAX = 5e-12            # the nominal die's largest time step: at 20 ps RWL0 and SAE moved ~4 ps
-TMAX_SEED = 20e-12      # the seeded dies', each taken against the nominal die at the same step
+# the largest time step, nominal and seeded dies alike: the read slice's figure moved 9 to 15 mV
+# from 20 ps to 10 ps and under 1 mV from 10 ps to 5 ps (tt, schematic), and a seeded die taken
+# at 20 ps against the nominal die at 20 ps was up to 19 mV off the same die at 10 ps
+TMAX = 10e-12
 KICK_DV = (0.0, 0.1, 0.2, 0.35, 0.5, 0.7)   # bitlines held this far apart in kick, V
 
 
@@ -194,8 +202,9 @@ def timing(c, code, header=None, tag="", tmax=TMAX):
         if n != 1:
             raise SimError(f"benches/read_slice.inc: no single line '{old}' to split RBL on")
     v = c.vdd
-    late = " ".join(f"{e + T_LATE:.4e} {v} {e + T_LATE + 0.1e-9:.4e} 0 {e + T_LATE + 1.8e-9:.4e} 0 "
-                    f"{e + T_LATE + 1.9e-9:.4e} {v}" for e in (2e-9, EDGE))
+    w0, r0 = 2e-9 + T_WRITE, EDGE + T_LATE
+    late = (f"{w0:.4e} {v} {w0 + 0.1e-9:.4e} 0 {w0 + 1.2e-9:.4e} 0 {w0 + 1.3e-9:.4e} {v} "
+            f"{r0:.4e} {v} {r0 + 0.1e-9:.4e} 0")
     names = ["clk", "csq", "weq", "rwl0", "rwl1", "rwl2", "rwl4", "wl1", "rblc", "bl0", "blb0", "preb"]
     vec = " ".join(f"v({n})" for n in names)
     deck = f"""* model timing: the read slice's periphery, loop open, code {code}
@@ -203,7 +212,7 @@ def timing(c, code, header=None, tag="", tmax=TMAX):
 .param trim_code = {code}
 {text}
 {STIMULUS}
-* the control's RBL input falls {T_LATE * 1e9:.1f} ns after each clock edge, after the replica's trip
+* the control's RBL input: a late bench edge in each cycle, after the replica's trip
 VRBLX RBLX 0 PWL(0 {v} {late})
 XCTLL 0 0 0 RBLC LPREB LACCD LRWLEN LKILL LSAE LWEN VDD 0 control
 .control
@@ -225,8 +234,8 @@ def groups(code):
     return {0: 1, 1: 1 - (code & 1), 2: 1 - ((code >> 1) & 1), 4: 1 - ((code >> 2) & 1)}
 
 
-def replica(c, w, header=None, tag="", tmax=TMAX):
-    """colpair's replica bitline under each code's replica word lines: {code: (t, v_rbl)}.
+def replica(c, w, header=None, tag="", tmax=TMAX, codes=CODES):
+    """colpair's replica bitline under the replica word lines of each of CODES: {code: (t, v_rbl)}.
 
     A group that timing's code fires drives its line with its own waveform; one it does not fire
     is driven with RWL0's (the group drivers are sized so that the lines rise alike)."""
@@ -250,7 +259,7 @@ XCTL 0 0 0 RBL CPREB CACCD CRWLEN CKILL CSAE CWEN VDD 0 control
 .control
 set num_threads=1
 """
-    for k in CODES:
+    for k in codes:
         sel = groups(k)
         deck += (f"alterparam s1 = {sel[1]}\nalterparam s2 = {sel[2]}\nalterparam s4 = {sel[4]}\n"
                  f"save v(rbl)\nreset\ntran 5p {T_STOP - T_WIN:.4g} 0 {tmax:.3g}\nwrdata replica{tag}_{k}.txt v(rbl)\n"
@@ -258,7 +267,7 @@ set num_threads=1
     deck += ".endc\n.end\n"
     run(c, f"replica{tag}", deck)
     out = {}
-    for k in CODES:
+    for k in codes:
         t, cols = table(c.dir / f"replica{tag}_{k}.txt", 1)
         out[k] = (t + T_WIN, cols[:, 0])
     return out
@@ -274,9 +283,25 @@ def netlist_cap(c, net):
     return total
 
 
-def fire(c, w, rbl, header=None, tag="", tmax=TMAX):
-    """SAE against time for each code: {code: (t, v_sae)}, the control clocked as in timing."""
+CONTROL_NETS = ("PREB", "ACCD", "RWLEN", "KILL", "SAE")
+
+
+def slice_loads(c):
+    """The read slice's load devices and wire estimates on the control's outputs (the lines of
+    benches/read_slice.inc named XL... or CW... on PREB, ACCD, RWLEN, KILL or SAE), so that the fire
+    block follows the slice's loads as they are sized."""
+    text = (c.root / "benches" / "read_slice.inc").read_text()
+    lines = [l for l in text.splitlines() if re.match(r"^(XL|CW)\S*\s", l)
+             and set(l.split()[1:3]) & set(CONTROL_NETS)]
+    if not any("SAE" in l.split()[1:3] for l in lines):
+        raise SimError("benches/read_slice.inc: no XL... or CW... load line on SAE")
+    return lines
+
+
+def fire(c, w, rbl, header=None, tag="", tmax=TMAX, codes=CODES):
+    """SAE against time for each of CODES: {code: (t, v_sae)}, the control clocked as in timing."""
     cw = netlist_cap(c, "SAE")
+    loads = slice_loads(c)
     deck = f"""* model fire: the control from RBL to SAE, each code's replica bitline
 {c.includes(header)}
 Vdd VDD 0 {{vdd}}
@@ -284,36 +309,35 @@ VCLK CLK 0 {pwl(w['t'], w['clk'], t0=T_WIN)}
 VCS CSQ 0 {pwl(w['t'], w['csq'], t0=T_WIN)}
 VWE WEQ 0 {pwl(w['t'], w['weq'], t0=T_WIN)}
 """
-    for k in CODES:
+    for k in codes:
         t, r = rbl[k]
         deck += f"""VR{k} R{k} 0 {pwl(t, r, t0=T_WIN)}
-XC{k} CLK CSQ WEQ R{k} P{k} AD{k} RW{k} K{k} S{k} WN{k} VDD 0 control
-* SAE's load as in the read slice: colpair's amplifier (its bitlines at the precharge level), the
-* other 15 amplifiers' feet (22.5 um), the 8 fF wire estimate, colpair's own wire in the netlist
-* ({cw * 1e15:.2f} fF)
-XSA{k} VDD VDD S{k} P{k} SO{k} SOB{k} VDD 0 sense_amp
+XC{k} CLK CSQ WEQ R{k} PREB{k} ACCD{k} RWLEN{k} KILL{k} SAE{k} WEN{k} VDD 0 control
+* SAE's load as in the read slice: colpair's amplifier (its bitlines at the precharge level) and
+* its own wire in the netlist ({cw * 1e15:.2f} fF), and the slice's loads on the control's outputs
+XSA{k} VDD VDD SAE{k} PREB{k} SO{k} SOB{k} VDD 0 sense_amp
 XOL{k} SO{k} SOB{k} Q{k} VDD 0 out_latch
-XLS{k} 0 S{k} 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=0 as=0 pd=0 ps=0
-CLS{k} S{k} 0 {8e-15 + cw:.4e}
-* PREB's: 16 precharge blocks and 15 amplifiers' reset pfets beyond colpair's, the wire
-XLP{k} VDD P{k} VDD VDD sky130_fd_pr__pfet_01v8 w=74.7 l=0.15 ad=0 as=0 pd=0 ps=0
-CLP{k} P{k} 0 8f
-CLA{k} AD{k} 0 16f
-CLR{k} RW{k} 0 8f
-CLK{k} K{k} 0 10f
+CCP{k} SAE{k} 0 {max(cw, 1e-18):.4e}
 .ic v(xc{k}.acc)=0 v(xc{k}.accb)={{vdd}}
 """
+        for line in loads:
+            f = line.split()
+            f[0] += f"_{k}"
+            f[1:3] = [x + str(k) if x in CONTROL_NETS else x for x in f[1:3]]
+            if f[0][0] in "xX":
+                f[3:5] = [x + str(k) if x in CONTROL_NETS else x for x in f[3:5]]
+            deck += " ".join(f) + "\n"
     deck += f""".control
 set num_threads=1
-save {' '.join(f'v(s{k})' for k in CODES)}
+save {' '.join(f'v(sae{k})' for k in codes)}
 tran 5p {T_STOP - T_WIN:.4g} 0 {tmax:.3g}
-wrdata fire{tag}.txt {' '.join(f'v(s{k})' for k in CODES)}
+wrdata fire{tag}.txt {' '.join(f'v(sae{k})' for k in codes)}
 .endc
 .end
 """
     run(c, f"fire{tag}", deck)
-    t, cols = table(c.dir / f"fire{tag}.txt", len(CODES))
-    return {k: (t + T_WIN, cols[:, k]) for k in CODES}
+    t, cols = table(c.dir / f"fire{tag}.txt", len(codes))
+    return {k: (t + T_WIN, cols[:, j]) for j, k in enumerate(codes)}
 
 
 def edge(c, w, levels, header=None, tag="", tmax=TMAX):

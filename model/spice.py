@@ -11,6 +11,7 @@ table it does not write are errors (SimError), never a default value.
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -81,6 +82,7 @@ def run(corner, name, deck, timeout=600):
     """Write DECK as NAME.sp in the run folder, run ngspice there, return its log text."""
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
+    start = time.time()
     try:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, capture_output=True,
                               text=True, timeout=timeout)
@@ -89,7 +91,7 @@ def run(corner, name, deck, timeout=600):
     except subprocess.TimeoutExpired:
         raise SimError(f"deck {name}: ngspice ran past {timeout} s")
     log = proc.stdout + proc.stderr
-    (corner.dir / f"{name}.log").write_text(log)
+    (corner.dir / f"{name}.log").write_text(log + f"\nmodel: {name} ran {time.time() - start:.1f} s\n")
     if proc.returncode != 0:
         raise SimError(f"deck {name}: ngspice exited {proc.returncode} (see {name}.log)")
     bad = [l for l in log.splitlines() if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|"

@@ -1,22 +1,19 @@
 """Tests of the read model (model/) on synthetic inputs with known answers; no ngspice.
 
-A constant cell current I into a bitline C from a word line's step gives a ramp of slope I / C,
-so a freeze a known delay later gives dV = I / C x delay. With the sense node behind a constant
-conductance G the two nodes share the charge, and with S = I / (C_b + C_s), tau = C_s / G:
-
-    u(t) = V_s - V_b = S tau (1 - exp(-t / tau2)),   1 / tau2 = G (1 / C_s + 1 / C_b)
-    dV_BL(t) = S t + C_s / (C_b + C_s) u(t),   dV_SA = dV_BL - u
+A constant cell current I out of a bitline of capacitance C from t0 gives a ramp of slope I / C,
+so SAE a known delay later gives dV = I / C x delay. With a coupling C_bb of C to the other,
+floating bitline, the charge equations C dV_b - C_bb dV_r = -I dt, C dV_r - C_bb dV_b = 0 give
+dV_b = -I t C / (C^2 - C_bb^2) and dV_r = dV_b C_bb / C.
 """
 
-import math
 import os
-import types
 from pathlib import Path
+import types
 
 import numpy as np
 import pytest
 
-from model import blocks, read
+from model import blocks, compare, read
 from model.spice import Corner, SimError, figures, table
 from model.__main__ import main as model_main, table as write_table
 
@@ -24,98 +21,86 @@ CASES = Path(__file__).resolve().parent / "cases" / "model"
 VDD = 1.8
 
 
-def flat(value):
-    """A DC table that gives VALUE at every bitline and gate voltage."""
-    xs = np.linspace(0.0, 2.0, 11)
-    ys = np.linspace(0.0, VDD, 10)
-    return xs, ys, np.full((len(ys), len(xs)), value)
-
-
-def on(i):
-    """A cell's current: I from the word line's step at t = 0, none before."""
-    return lambda v, t: np.full(np.shape(v), i) * (t >= 0.0)
-
-
-def const(g):
-    """An isolation of conductance G whatever its voltages."""
-    return lambda v, viso, u: np.full(np.shape(v), g)
-
-
-none = const(0.0)
-
-
-def low(t):
-    return np.zeros_like(np.asarray(t, float))
+def on(i, start=0.0):
+    """A cell's current: I from the word line's step at START, none before."""
+    return lambda v, t: i * (t >= start)
 
 
 def test_ramp_and_delay_give_the_differential():
     i, c, delay = 50e-6, 40e-15, 150e-12            # 1.25 mV/ps for 150 ps: 187.5 mV
-    dvb, dvs, slope = read.bitline(-50e-12, delay, VDD, low, on(i),
-                                   none, c, 0.0)
-    assert dvb[0] == pytest.approx(i / c * delay, rel=0.01)
-    assert slope[0] == pytest.approx(i / c, rel=0.01)
-    assert dvs[0] == pytest.approx(0.0, abs=1e-9)       # no sense node, no charge on it
+    dv, slope = read.bitline(-50e-12, delay, VDD, on(i), c)
+    assert dv == pytest.approx(i / c * delay, rel=0.01)
+    assert slope == pytest.approx(i / c, rel=0.01)
+    assert dv > 0                                   # the low side falls: the right datum is positive
 
 
-def test_sense_node_lag_matches_the_two_node_answer():
-    i, cb, cs, g = 60e-6, 25e-15, 20e-15, 1.0 / 2000.0
-    t1 = 200e-12
-    dvb, dvs, _ = read.bitline(0.0, t1, VDD, low, on(i), const(g),
-                               cb, cs)
-    s, tau = i / (cb + cs), cs / g
-    tau2 = 1.0 / (g * (1.0 / cs + 1.0 / cb))
-    u = s * tau * (1.0 - math.exp(-t1 / tau2))
-    assert dvb[0] == pytest.approx(s * t1 + cs / (cb + cs) * u, rel=0.02)
-    assert dvs[0] == pytest.approx(s * t1 + cs / (cb + cs) * u - u, rel=0.02)
-    assert dvs[0] < dvb[0]                               # the sense node lags, never leads
+def test_factor_of_two_in_current_capacitance_or_delay_is_seen():
+    base = read.bitline(0.0, 100e-12, VDD, on(40e-6), 40e-15)[0]
+    assert read.bitline(0.0, 100e-12, VDD, on(80e-6), 40e-15)[0] == pytest.approx(2 * base, rel=0.01)
+    assert read.bitline(0.0, 200e-12, VDD, on(40e-6), 40e-15)[0] == pytest.approx(2 * base, rel=0.01)
+    assert read.bitline(0.0, 100e-12, VDD, on(40e-6), 20e-15)[0] == pytest.approx(2 * base, rel=0.01)
+    assert base == pytest.approx(100e-3, rel=0.01)  # 1 mV/ps x 100 ps, not 50 or 200 mV
 
 
-def test_factor_of_two_in_current_or_delay_is_seen():
-    base = read.bitline(0.0, 100e-12, VDD, low, on(40e-6),
-                        none, 40e-15, 0.0)[0][0]
-    twice_i = read.bitline(0.0, 100e-12, VDD, low, on(80e-6),
-                           none, 40e-15, 0.0)[0][0]
-    twice_t = read.bitline(0.0, 200e-12, VDD, low, on(40e-6),
-                           none, 40e-15, 0.0)[0][0]
-    assert twice_i == pytest.approx(2 * base, rel=0.02)
-    assert twice_t == pytest.approx(2 * base, rel=0.02)
-    assert abs(base - 100e-3) < 0.5 * 100e-3             # 1 mV/ps x 100 ps, not 50 or 200 mV
-
-
-def test_shift_and_scale_move_the_freeze_and_the_current():
-    args = (0.0, 100e-12, VDD, low, on(40e-6), none,
-            40e-15, 0.0)
-    dvb, _, _ = read.bitline(*args, scale=[1.0, 1.5, 1.0], shift=[0.0, 0.0, 50e-12])
-    assert dvb[1] == pytest.approx(1.5 * dvb[0], rel=0.02)
-    assert dvb[2] == pytest.approx(1.5 * dvb[0], rel=0.02)   # 150 ps instead of 100
+def test_word_line_late_or_sae_early_shrinks_it():
+    # the window is the word line's start to SAE: the read current starts at 40 ps, SAE at 100 ps
+    dv = read.bitline(0.0, 100e-12, VDD, on(40e-6, 40e-12), 40e-15)[0]
+    assert dv == pytest.approx(60e-3, rel=0.02)
 
 
 def test_coupling_pulls_the_other_bitline_along():
-    # the other bitline, no current of its own, follows by C_bb / C_b: dV = X (1 - C_bb / C_b)
     i, c, cbb, t1 = 40e-6, 40e-15, 4e-15, 100e-12
-    dvb, _, _ = read.bitline(0.0, t1, VDD, low, on(i), none, c, 0.0, c_bb=cbb)
-    # charge: C dV_b - C_bb dV_r = -I t, C dV_r - C_bb dV_b = 0
+    dv, _ = read.bitline(0.0, t1, VDD, on(i), c, c_bb=cbb)
     fall_b = i * t1 * c / (c * c - cbb * cbb)
-    assert dvb[0] == pytest.approx(fall_b * (1.0 - cbb / c), rel=0.01)
-    high = lambda v, t: np.full(np.shape(v), -5e-6) * (t >= 0.0)    # a high side pulling the other up
-    up, _, _ = read.bitline(0.0, t1, VDD, low, on(i), none, c, 0.0, cell_hi=high)
-    assert up[0] == pytest.approx(i / c * t1 + 5e-6 / c * t1, rel=0.01)
+    assert dv == pytest.approx(fall_b * (1.0 - cbb / c), rel=0.01)
+    assert dv < i / c * t1                          # the coupling takes from the differential
 
 
-def test_conductance_interpolates_in_the_lag():
-    lags = (0.02, 0.1)
-    g = read.conductance(lags, [flat(1e-3), flat(3e-3)])
-    assert g(1.7, 0.0, 0.06) == pytest.approx(2e-3)
-    assert g(1.7, 0.0, -0.06) == pytest.approx(2e-3)       # either node the higher one
-    assert g(1.7, 0.0, 0.5) == pytest.approx(3e-3)         # held beyond the last table
-    assert g(np.array([1.7, 1.6]), 0.0, np.array([0.02, 0.1])).tolist() == pytest.approx([1e-3, 3e-3])
+def test_high_side_current_and_kick_sign():
+    i, c, t1 = 40e-6, 40e-15, 100e-12
+    base = read.bitline(0.0, t1, VDD, on(i), c)[0]
+    # the high side's cell pulls its bitline up (current into it): the differential grows
+    up = read.bitline(0.0, t1, VDD, on(i), c, cell_hi=on(-5e-6))[0]
+    assert up == pytest.approx(base + 5e-6 / c * t1, rel=0.01)
+    # a kick drawn from the low bitline alone adds to the differential; drawn equally from both,
+    # it is common mode and changes nothing
+    one = read.bitline(0.0, t1, VDD, on(i), c, kick=lambda t, dv: (10e-6, 0.0))[0]
+    both = read.bitline(0.0, t1, VDD, on(i), c, kick=lambda t, dv: (10e-6, 10e-6))[0]
+    assert one == pytest.approx(base + 10e-6 / c * t1, rel=0.01)
+    assert both == pytest.approx(base, rel=1e-6)
+    # unequal starting levels: the high bitline's head start is part of the differential
+    ahead = read.bitline(0.0, t1, VDD, on(i), c, v0_r=VDD + 0.02)[0]
+    assert ahead == pytest.approx(base + 0.02, rel=0.01)
 
 
-def test_swapped_edge_fails():
-    # the freeze (time reference) before the word line's start: no read to follow
+def test_swapped_edges_fail():
+    # SAE (the end) before the word line's start: no read to follow
     with pytest.raises(read.ModelError):
-        read.bitline(200e-12, 100e-12, VDD, low, on(40e-6),
-                     none, 40e-15, 0.0)
+        read.bitline(200e-12, 100e-12, VDD, on(40e-6), 40e-15)
+    with pytest.raises(read.ModelError):
+        read.bitline(0.0, 100e-12, VDD, on(40e-6), 40e-15, c_bb=40e-15)
+
+
+def test_surface_is_bilinear_and_clamped():
+    xs, ys = np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.8])
+    z = np.array([[0.0, 1.0, 2.0], [10.0, 11.0, 12.0]])      # z = x + 10 y / 1.8
+    f = read.surface((xs, ys, z))
+    assert f(0.5, 0.9) == pytest.approx(5.5)
+    assert f(1.5, 0.0) == pytest.approx(1.5)
+    assert f(5.0, 5.0) == pytest.approx(12.0)                 # held at the table's corner
+    assert f(np.array([0.5, 1.5]), np.array([1.8, 0.0])).tolist() == pytest.approx([10.5, 1.5])
+
+
+def test_kick_table_interpolates_in_time_and_differential():
+    t = np.array([0.0, 1e-10, 2e-10])
+    dvs = np.array([0.0, 0.2])
+    i_lo = np.array([[0.0, 0.0], [1e-6, 3e-6], [2e-6, 6e-6]])
+    i_hi = -i_lo
+    k = read.kick_table(t, dvs, i_lo, i_hi)
+    lo, hi = k(1.5e-10, 0.1)
+    assert lo == pytest.approx(3e-6)                          # (1.5 + 4.5) / 2 uA
+    assert hi == pytest.approx(-3e-6)
+    assert k(9e-10, 5.0)[0] == pytest.approx(6e-6)            # held beyond both ends
 
 
 def test_crossing_finds_the_right_edge_in_both_orders():
@@ -144,6 +129,37 @@ def test_replica_trip_equation():
     assert read.t_rbl(45e-15, 1.85, 1.15, 1, 80e-6) == pytest.approx(7 * 56.25e-12, rel=1e-6)
     with pytest.raises(read.ModelError):
         read.t_rbl(45e-15, 1.85, 1.15, 0, 80e-6)
+
+
+def test_groups_fire_eight_less_the_code():
+    for code in range(8):
+        g = blocks.groups(code)
+        assert g[0] == 1
+        assert sum(n * on for n, on in ((1, g[0]), (1, g[1]), (2, g[2]), (4, g[4]))) == 8 - code
+    assert blocks.groups(1) == {0: 1, 1: 0, 2: 1, 4: 1}        # code 1: RWL1 off, 7 cells
+
+
+def test_decimate_keeps_the_ends_and_the_moves():
+    t = np.linspace(0.0, 1e-9, 101)
+    v = np.where(t < 0.5e-9, 0.0, 1.8)
+    tt, vv = blocks.decimate(t, v, 0.02)
+    assert tt[0] == 0.0 and tt[-1] == t[-1]
+    assert 1.8 in vv and vv[0] == 0.0
+    assert len(tt) < 10
+
+
+def test_slice_loads_follow_the_slice_and_fail_without_sae(tmp_path):
+    (tmp_path / "benches").mkdir()
+    inc = tmp_path / "benches" / "read_slice.inc"
+    inc.write_text("XCTL CLK CSQ WEQ RBL PREB ACCD RWLEN KILL SAE WEN VDD 0 control\n"
+                   "XLSAE 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=9.0 l=0.15\n"
+                   "CWSAE SAE 0 8f\nCWWL0 WL0 0 5f\nXLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=24.3\n")
+    c = types.SimpleNamespace(root=tmp_path)
+    loads = blocks.slice_loads(c)
+    assert [l.split()[0] for l in loads] == ["XLSAE", "CWSAE", "XLPRE"]
+    inc.write_text("CWWL0 WL0 0 5f\nXLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 w=24.3\n")
+    with pytest.raises(SimError, match="SAE"):
+        blocks.slice_loads(c)
 
 
 def test_missing_figure_fails():
@@ -181,7 +197,7 @@ def test_code_of_reads_the_trim_table():
 
 
 def test_table_format(tmp_path):
-    codes = {k: {"dv_sa": 0.1 + 0.01 * k, "sigma_sa": 0.004, "worst": 0.2 + 0.01 * k,
+    codes = {k: {"dv": 0.1 + 0.01 * k, "sigma": 0.004, "worst": 0.2 + 0.01 * k,
                  "r7_fail": int(k == 0)} for k in range(8)}
     path = tmp_path / "t.txt"
     write_table(path, codes, 0.0095)
@@ -214,3 +230,30 @@ def test_mismatch_header_turns_the_switch_and_the_seed(tmp_path):
     with pytest.raises(SimError):
         c.mismatch_header(21)
     assert "colpair.spice" not in c.includes() and "bitcell.spice" in c.includes()
+
+
+def test_compare_picks_the_worst_seed_in_both_orders():
+    a = {"tt": 300.0, "tt_sample_1": 250.0, "tt_sample_2": 280.0}
+    b = {"tt": 300.0, "tt_sample_1": 280.0, "tt_sample_2": 250.0}
+    assert compare.worst(a, "tt") == ("tt_sample_1", 250.0)
+    assert compare.worst(b, "tt") == ("tt_sample_2", 250.0)
+    assert compare.worst({"tt": 100.0, "tt_sample_1": 200.0}, "tt") == ("tt_sample_1", 200.0)  # nominal is no seed
+    with pytest.raises(SimError):
+        compare.worst({"tt": 100.0}, "tt")
+
+
+def test_compare_fails_on_a_missing_or_garbled_log(tmp_path):
+    with pytest.raises(SimError, match="no read bench log"):
+        compare.bench_seeds(tmp_path, "tt", 2)
+    for name in ("tt", "tt_sample_1", "tt_sample_2"):
+        (tmp_path / "spec" / "read" / name).mkdir(parents=True)
+        (tmp_path / "spec" / "read" / name / "run.log").write_text("dv_sae_mv = 300.5\n")
+    assert compare.bench_seeds(tmp_path, "tt", 2)["tt_sample_2"] == pytest.approx(300.5)
+    (tmp_path / "spec" / "read" / "tt_sample_2" / "run.log").write_text("dv_sae_mv = nan\n")
+    with pytest.raises(SimError):
+        compare.bench_seeds(tmp_path, "tt", 2)
+    with pytest.raises(SimError, match="no model log"):
+        compare.model_figures(tmp_path, "tt")
+    assert compare.main(["--corners", "tt", "--out", str(tmp_path / "none"), "--doc",
+                         str(tmp_path / "d.md"), "--reuse"]) == 1
+    assert not (tmp_path / "d.md").exists()
