@@ -8,6 +8,7 @@
 #   make energy     read energy per block at tt against the budget of doc/read_loop.md
 #   make views      the drawn pair's benches on its extraction and its schematic at tt (doc/views.md)
 #   make trim-codes trim/codes.sp from the controller's search on the model at every corner
+#   make model-spread the model's worst of twenty against the read bench's worst seed (doc/model_spread.md)
 #   make flow       the trim-search controller through the stock OpenROAD flow (flow/run.sh)
 #   make plots      the datasheet's PNGs (doc/plots.py) from the last sign-off run and make energy
 # Generated netlists and stimulus (committed with their generators):
@@ -20,7 +21,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy views plots flow trim-codes clean
+.PHONY: all march test pytest gds signoff pending trim-sweep netlists stimulus crossings energy views plots flow trim-codes model-spread clean
 
 all: march
 
@@ -76,6 +77,10 @@ plots: ; $(PYTHON) doc/plots.py
 flow: ; flow/run.sh
 
 trim-codes: ; $(PYTHON) trim/from_controller.py
+
+# design review B10: the model's worst of twenty against the read bench's worst seed, every corner
+model-spread: gds
+	$(PYTHON) -m model.compare --doc doc/model_spread.md
 
 clean:
 	rm -rf build

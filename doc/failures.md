@@ -275,3 +275,16 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     area; the word line's end needs a stage fewer after the trip (the P1 trade: KILL on the row
     drivers costs more than it saves at 16 rows); PREB's reset gates and the registers' clocks are
     the control's and flip-flops' largest lines. The row stands unmet with its best figure.
+39. **The model against a schematic slice not converged in time.** On colpair's schematic (no wire,
+    C_BL ~7 fF) the read bench's dv_sae_mv moved with the transient's step: 135.2 mV at tt with its
+    20 ps cap against 121.6 at 10 ps and about the same at 5 ps, so the model (4 mV from the
+    converged slice) read -17.8 mV against the bench (model.compare --schematic). On the extraction,
+    which every committed run of the bench uses, 20, 10 and 5 ps agree within 0.7 mV at tt and
+    fs_hot (scratch copies of the nominal runs' decks), so the bench keeps its 20 ps cap; the model's
+    agreement on the extraction is -6.8 to +7.9 mV over the five corners (`signoff sim
+    signoff/torsa.toml model --corner C --samples 0`).
+40. **The model's timing block read 24 ps late.** Its loop-open stimulus brought the bench's RBL
+    edge back up only 0.5 ns before the read's clock edge, so RSTB had not recovered and RWLEN came
+    24 ps late (the prediction 21 mV low). Fix: the write cycle's edge at 2.0 ns, back up 1.2 ns
+    later. And a read of colpair's cell left at its operating point moved the lead by 3.7 ps (~40
+    mV on the schematic): the model's stimulus writes the row before reading it.
