@@ -390,7 +390,7 @@ macro and of the revised plan, B1-B10 and P1-P4), with what issue 11 built for e
    * - B7
      - Trim step from code 3 to 4 was 3.3% at ss_cold
      - medium
-     - the lead's load sets F against the replica's K / n (doc/failures.md item 34): on the extraction every step from code 0 to 3 moves the differential 11.4-16.9% at the five corners; steps past code 3 are recorded by `make trim-sweep`
+     - the lead's load sets F against the replica's K / n (doc/failures.md item 34): on the extraction every step from code 0 to 3 moves the differential 15.4-25.3% and from 4 to 7 26-83% at the five corners; the step from code 3 to 4 (the 4-cell group line swapped for the 1- and 2-cell lines) moves it only 1.5-9.1%, open in signoff/pending (r4-replica-term) with its analysis; no corner's code sits there
      - row `trim_step` (every corner, the corner's code to the next); `make trim-sweep` (trim/sweep.md)
    * - B8
      - Input hold 290 ps at ss_cold against 200 ps

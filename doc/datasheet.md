@@ -124,7 +124,8 @@ to SAE, so the differential at SAE is about
 where S is the data bitline's slope (the cell's read current over C_BL), t_TS the gates from the
 trip to SAE and t_lead the data word line's delay behind the replica's. Fewer cells (a higher
 code) give a larger differential and a later, slower read; each code step moves the differential
-by 11-17% from code 0 to 3 (extracted colpair, nominal runs; row trim_step at the corners' code).
+by 15-25% from code 0 to 3 and 26-83% from 4 to 7, but only 1.5-9.1% from 3 to 4 (extracted
+colpair, nominal runs, `make trim-sweep`, trim/sweep.md; row trim_step at the corners' code).
 The trim picks the fastest code that reads without error, plus one code of guard. Nothing is
 isolated: the amplifier's input is the bitlines themselves, with its own kick into them, and the
 offset bench holds that kick to the offset (section 5).
@@ -249,53 +250,58 @@ A search takes 2 + 68 x (codes tried) cycles from the edge that takes start: 3.6
    cycles (3.6 us); a done that never comes is a failed die.
 4. Read code[2:0] and fail. fail = 1: no code reads the march without error with one code of
    guard left; reject the die (or bin it to a slower grade tested at code 7).
-5. Bring the die to -40 C, still at 1.62 V, and repeat steps 2 to 4.
-6. Keep the larger of the two codes. Blow it into the SoC's fuses, or write it to the register
-   that drives TRIM2..TRIM0 from power-up; the macro reads TRIM statically, and a die keeps one
-   code over supply and temperature.
-7. Run the production march at the kept code at both temperature ends and at 1.98 V.
+5. Blow the code into the SoC's fuses, or write it to the register that drives TRIM2..TRIM0
+   from power-up; the macro reads TRIM statically, and a die keeps one code over supply and
+   temperature.
+6. Run the production march at the kept code at both temperature ends and at 1.98 V.
 
-Why both temperatures: the bitlines' differential at the freeze is smallest hot at 1.62 V, where
-the first procedure trimmed (design review R8); the sense nodes' share of it is smallest cold.
-At sf, 1.62 V, -40 C, four of twenty mismatch seeds misread at code 1 (the code that a trim at
-85 C gives that die), and all twenty read right at code 2 (doc/failures.md item 27).
+Why one temperature: the bitlines' differential at a code is smallest hot at 1.62 V (design
+review R8), and with the sense amplifier deciding on the bitlines themselves nothing shrinks
+further when cold. The isolated latch of earlier releases lost its sense nodes' share cold, so
+the procedure trimmed at both ends and kept the larger code (doc/failures.md item 27); at sf,
+1.62 V, -40 C the new read path keeps at least 549 mV over twenty seeds at sf_hot's code (row
+sense_input_margin_sf_cold), so that step is gone.
 
 ## 7. The read-failure model
 
-model/ predicts, at each corner and trim code, the bitline differential at the freeze, the
-sense nodes' share of it, the worst of twenty mismatch seeds and a read's failure probability. It
-reads like its equations (model/read.py): the data bitline falls at the cell's read current
-over its capacitance, C_b dV_b/dt = -I_cell(V_b, t) - G (V_b - V_s), and the sense node follows
-through the isolation's conductance G, C_s dV_s/dt = G (V_b - V_s), until the freeze; the other
-bitline and its sense node follow their couplings; the replica's n = 8 - code cells discharge
-C_RBL to the trip, t_RBL(n) = C_RBL (V0 - V_trip) / (n I_rep), which sets the freeze through the
-control's gates; a read fails when the sense nodes' differential is below the amplifier's offset:
+model/ predicts, at each corner and trim code, the bitline differential at sense-enable, the
+worst of twenty mismatch dies and a read's failure probability. It reads like its equations
+(model/read.py): from the bitlines' level before the word line rises to SAE's half-supply
+crossing, the read bitline falls under the cell's current through the word line's edge and the
+other follows its coupling, each less the charge the amplifier's input pair draws as SAE rises,
 
-    p_fail = Phi(-dV_SA / sqrt(sigma_SA^2 + sigma_os^2))
+    C_b dV_b/dt - C_bb dV_r/dt = -I_cell(V_b, t) - I_kick,b        dV_BL = V_r(t_SAE) - V_b(t_SAE)
 
-with sigma_SA from the cell's and the replica's current spreads. Every parameter comes from a
-block simulation at the same corner in the same run (model/blocks.py): C_BL, C_RBL and the sense
-node's share from 10 uA discharges of the extracted column pair; the cell's and the replica
-cell's current against bitline and word-line voltage and the isolation's conductance (DC, leaf
-schematics); the word lines' and the replica bitline's timing with the loop held open (the
-periphery with colpair as its load); the gates from RBL to the isolation (the control alone,
-driven by each code's replica bitline); the cells' spread (24 bit cells and 24 replica cells,
-one fixed seed) and the offset (12 sense amplifiers, one fixed seed). No parameter is taken from
-the read slice that the model is compared with; bench `model` then simulates that slice at the
-corner's code and prints dv_error_mv, the predicted minus the simulated |BL - BLB| at the
-freeze (row model_agreement, within 15 mV).
+with t_SAE = t_RWL + t_RBL(n) + t_TS and the word line's rise t_WL = t_RWL + t_lead; the replica's
+n = 8 - code cells set t_RBL(n). A read fails when the differential is below the amplifier's
+offset:
+
+    p_fail = Phi(-dV_BL / sqrt(sigma_dV^2 + sigma_os^2))
+
+Every term comes from its own block simulation at the same corner in the same run
+(model/blocks.py): C_BL, C_BLB, C_RBL and the bitlines' coupling (the column pair, extracted);
+the cell's and the replica cell's DC current tables and TRIPS's switching point; the timing of
+the replica and data word lines with the loop held open (the read slice's periphery under the
+model's own stimulus); the replica bitline under each code; the control fired by each code's
+replica bitline; the word line's edge and the amplifier's kick into held bitlines; the offset
+(twelve seeded amplifiers, bisected on floating bitlines). sigma_dV comes from twenty seeded
+dies of the timing, replica, fire and edge blocks with the kit's mismatch (the cells, the replica
+cells and the control's and replica path's gates). No parameter is taken from the read slice that
+the model is compared with; bench `model` then simulates that slice at the corner's code and
+prints dv_error_mv, the predicted minus the simulated |BL - BLB| at SAE (row model_agreement,
+within 15 mV). `make model-spread` compares the model's worst of twenty dies with the read bench's
+worst of its twenty seeds at every corner (doc/model_spread.md, design review B10).
 
 `python3 -m model --predict-only --table FILE` writes each code's table for the controller's
 bench (rtl/tb/torsa_model.sv): a read there fails when the code fails design review R7's rule
-(worst-of-twenty differential below 115 mV or failure probability above 1e-9) or when the sense
-nodes' differential, with that cell's drawn spread, is below its column's drawn offset; one die
-is drawn from a fixed seed.
+(worst-of-twenty differential below 115 mV or failure probability above 1e-9) or when the
+differential, with that cell's drawn spread, is below its column's drawn offset; one die is drawn
+from a fixed seed.
 
 Per code at each corner (bench model of the run in section 5): the predicted differential
 against the transistors' sweep is in section 8 (dv_code.png); the read-failure probability per
-code in p_fail.png. At code 0 the model gives the sense nodes 73-119 mV (ss_cold to ff_hot) against an offset sigma of 8.2-8.8 mV
-(the model's own twelve-amplifier draw, against 9.5-10.6 mV from the offset bench's twenty
-seeds), so code 0 passes the search at every locked corner and the controller returns code 1.
+code in p_fail.png. Code 0 passes the search at every locked corner, so the controller returns
+code 1 (trim/codes.sp, `make trim-codes`).
 
 ## 8. Plots
 
@@ -304,7 +310,7 @@ doc/energy_split.csv; the layout plot by layout/plot_colpair.py.
 
 ![differential against code](dv_code.png)
 
-|BL - BLB| at the freeze against the trim code at each corner: transistors (solid; `make
+|BL - BLB| at sense-enable against the trim code at each corner: transistors (solid; `make
 trim-sweep`, read slice, nominal runs, trim/sweep.md) and the model (dashed; bench model of the
 run in section 5).
 
