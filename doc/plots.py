@@ -4,7 +4,7 @@
     make plots       after `make test` (or a `signoff run signoff/torsa.toml`) and `make energy`
     python3 doc/plots.py [--run build/signoff/torsa/spec] [--out doc]
 
-dv_code.png      |BL - BLB| at the freeze against the trim code at each corner: the transistor
+dv_code.png      |BL - BLB| at sense-enable against the trim code at each corner: the transistor
                  sweep (trim/sweep.md, `make trim-sweep`, nominal runs) and the model's prediction
                  (the model bench's log in RUN/model/CORNER/command.log)
 p_fail.png       the model's read-failure probability per code at each corner (same logs)
@@ -73,10 +73,10 @@ def model_logs(run):
 
 def energy_split(path):
     rows = [r for r in csv.reader(line for line in path.read_text().splitlines() if not line.startswith("#"))]
-    if not rows or rows[0] != ["block", "pj_per_read"]:
-        raise PlotError(f"{path}: no 'block,pj_per_read' header")
+    if not rows or rows[0] != ["block", "pj_per_read", "budget_pj"]:
+        raise PlotError(f"{path}: no 'block,pj_per_read,budget_pj' header")
     try:
-        split = [(r[0], float(r[1])) for r in rows[1:]]
+        split = [(r[0], float(r[1]), float(r[2])) for r in rows[1:]]
     except (IndexError, ValueError):
         raise PlotError(f"{path}: a row does not parse") from None
     return split
@@ -93,7 +93,7 @@ def plot_dv(sweep, logs, out):
     ax.text(7, 104, "100 mV row", ha="right", va="bottom", fontsize=7)
     ax.set_yscale("log")
     ax.set_xlabel("trim code (n = 8 - code replica cells)")
-    ax.set_ylabel("|BL - BLB| at the freeze (mV)")
+    ax.set_ylabel("|BL - BLB| at sense-enable (mV)")
     ax.set_title("differential against code: transistors (solid), model (dashed)", fontsize=8)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3, which="both")
@@ -123,10 +123,14 @@ def plot_pfail(logs, out):
 
 
 def plot_energy(split, out):
-    blocks = [(name, pj) for name, pj in split if not name.startswith("total")]
-    total = [pj for name, pj in split if name.startswith("total")]
+    blocks = [(name, pj, budget) for name, pj, budget in split if not name.startswith("total")]
+    total = [pj for name, pj, _ in split if name.startswith("total")]
     fig, ax = plt.subplots(figsize=(5.2, 3.0), dpi=110)
-    ax.barh([b for b, _ in blocks][::-1], [pj for _, pj in blocks][::-1], color="C0")
+    names = [b for b, _, _ in blocks][::-1]
+    ax.barh(names, [pj for _, pj, _ in blocks][::-1], color="C0", label="measured")
+    ax.plot([bud for _, _, bud in blocks][::-1], names, "|", color="C3", ms=10, mew=2,
+            label="budget (doc/read_loop.md)")
+    ax.legend(fontsize=7)
     ax.set_xlabel("pJ per read (tt, 1.8 V, 27 C)")
     title = "read energy by block, march at tt"
     if total:

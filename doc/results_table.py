@@ -53,12 +53,16 @@ def drawn_benches(config: Path) -> set:
 
 def main(values_csv: str, config: str) -> int:
     drawn = drawn_benches(Path(config))
-    values = {}
+    values, marks = {}, {}
     with open(values_csv, newline="") as f:
         for rec in csv.DictReader(f):
             corner = rec["where"].split(",")[0].split(" sample")[0].strip()
+            # a row run at another temperature (`at`) goes in its corner's column, marked
+            corner, _, at = corner.partition(" temp=")
             values.setdefault(rec["row"], {}).setdefault(corner, []).append(
                 (float(rec["value"]), rec["netlist"]))
+            if at:
+                marks.setdefault(rec["row"], {})[corner] = f" ({float(at):g} C)"
     print("| row | limit | " + " | ".join(CORNERS) + " | state |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows_of(Path(config)):
@@ -77,7 +81,7 @@ def main(values_csv: str, config: str) -> int:
             nets.update(n for _, n in vals)
             worst = min(nums) if lo is not None and hi is None else max(nums) if hi is not None and lo is None \
                 else max(nums, key=lambda v: max((lo or v) - v, v - (hi if hi is not None else v)))
-            cells.append(f"{worst:.4g}")
+            cells.append(f"{worst:.4g}" + marks.get(row["name"], {}).get(c, ""))
             ok &= (lo is None or worst >= lo) and (hi is None or worst <= hi)
         state = "not measured" if not got else ("met" if ok else ("missed (stretch)" if row.get("stretch") else "missed"))
         if got:

@@ -137,63 +137,76 @@ place of the macro, and the code it picks at each corner is the code every trans
 
 ## 5. Characteristics
 
-Run: `.ci/run` on a clean clone of commit f92f790 with the specification's lock beside it
+Run: `.ci/run` on a clean clone of commit bd72100 with the specification's lock beside it
 (`signoff run signoff/torsa.toml`, every bench at the five locked corners, trim code 1 at each
-from trim/codes.sp), unless a line names another. Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
-ff_hot 1.98 V 85 C; sf_hot and fs_hot 1.62 V 85 C. Source: **xc** extracted colpair, **sch**
-schematic, **mod** model.
+from trim/codes.sp), unless a line names another; the figures were first read from the same
+benches in `.ci/run` on a clean clone of b685ca0 (the same netlists). Corners: tt 1.80 V 27 C;
+ss_cold 1.62 V -40 C; ff_hot 1.98 V 85 C; sf_hot and fs_hot 1.62 V 85 C. Source: **xc** extracted
+colpair, **sch** schematic, **mod** model.
 
 ### Read path
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| access time, CLK to Q (ns), slowest bit of the march | 2.08 | 3.15 | 1.60 | 2.58 | 2.57 | <= 4.0 | march, xc |
+| access time, CLK to Q (ns), slowest bit of the march | 1.96 | 2.98 | 1.48 | 2.48 | 2.44 | <= 4.0 | march, xc |
 | cycle: checkerboard and inverse at 200 MHz (bits right of 512) | 512 | 512 | 512 | 512 | 512 | 512 | march, xc |
 | power-up: words written and read in the first four cycles (bits of 32) | 32 | 32 | 32 | 32 | 32 | 32 | march, xc |
-| bitline differential at the freeze, nominal (mV) | 251 | 261 | 267 | 224 | 213 | | read, xc |
-| bitline differential, worst of twenty seeds (mV) | 238 | 125 | 247 | 203 | 189 | >= 100 | read, xc |
-| sense nodes' differential at the freeze, nominal (mV) | 115 | 93 | 135 | 97 | 129 | | read, xc |
-| sense nodes' differential, worst of twenty seeds (mV) | 103 | 16 | 120 | 80 | 110 | | read, xc |
-| reads right, twenty seeds x 2 reads | 40 | 40 | 40 | 40 | 40 | 40 | read, xc |
-| sense amplifier offset sigma, twenty seeds (mV) | 10.1 | 9.5 | 10.6 | 10.0 | 10.3 | <= 20 | offset, sch |
-| bitlines below VDD at the next edge (mV) | 0.2 | 2.0 | 0.1 | 0.4 | 0.5 | <= 50 | read, xc |
-| C_RBL / C_BL | 1.058 | 1.054 | 1.069 | 1.057 | 1.065 | 0.9-1.1 | cratio, xc |
-| differential's change, code 1 to 2 (%) | 20.8 | 13.5 | 16.6 | 19.0 | 14.6 | >= 10 | trim_step, xc |
-| far column's differential (mV); word line 0.6-1.4 ps later there | 387 | 393 | 420 | 343 | 342 | >= 100 | read_far, sch column on a metal1 strap |
-| model: predicted differential (mV) | 270 | 267 | 281 | 237 | 223 | | model, mod |
-| model minus transistors (mV) | +19.0 | +5.9 | +13.9 | +13.2 | +10.4 | -15 to 15 | model, mod against xc |
-| model: read-failure probability at code 1 | 4e-44 | 9e-29 | 4e-55 | 1e-31 | 2e-48 | <= 1e-9 | model, mod |
+| bitline differential at SAE, nominal (mV) | 288 | 347 | 247 | 289 | 209 | | read, xc |
+| bitline differential at SAE, worst of twenty seeds (mV): the amplifier's input when it decides | 259 | 297 | 225 | 259 | 188 | >= 100 | read, xc |
+| the same at sf, 1.62 V, -40 C, at sf_hot's code, worst of twenty seeds (mV) | | | | 367 | | >= 100 | read, xc |
+| read straight after a write less straight after a read, worst of twenty seeds (mV) | 0.3 | -0.5 | 0.5 | -0.3 | 0.1 | -15 to 15 | read, xc |
+| reads right, twenty seeds x 3 reads | 60 | 60 | 60 | 60 | 60 | 60 | read, xc |
+| SAE at half supply to SO and SOB VDD/5 apart, nominal (ps) | 229 | 279 | 192 | 283 | 355 | | read, xc |
+| sense amplifier offset sigma, twenty seeds, floating bitlines (mV) | 15.8 | 13.3 | 18.3 | 16.6 | 14.9 | <= 20 | offset, sch |
+| sense amplifier offset inside the drawn pair, nominal (mV); schematic -0.65 | 1.37 | | | | | -5 to 5 | offset_drawn, xc |
+| amplifier: SAE to SOB at half supply at 100 mV, twenty seeds (ps) | 186-213 | 234-278 | 153-173 | 215-247 | 287-339 | | offset, sch |
+| amplifier: energy of a decision and its reset (fJ) | 90 | 67 | 115 | 69 | 74 | | offset, sch |
+| bitlines below VDD at the next edge (mV) | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | <= 50 | read, xc |
+| C_RBL / C_BL (C_BL fF) | 1.085 (17.7) | 1.076 (18.1) | 1.098 (17.3) | 1.081 (17.4) | 1.091 (18.5) | 0.9-1.1 | cratio, xc |
+| differential's change, code 1 to 2 (%) | 18.4 | 15.7 | 19.7 | 16.9 | 18.9 | >= 10 | trim_step, xc |
+| far column's differential (mV); word line 0.6-1.4 ps later there | 217 | 250 | 186 | 217 | 166 | >= 100 | read_far, sch column on a metal1 strap |
+| model: predicted differential (mV) | 281 | 355 | 242 | 287 | 204 | | model, mod |
+| model minus transistors (mV) | -6.8 | +7.9 | -5.4 | -1.5 | -5.1 | -15 to 15 | model, mod against xc |
+| model: worst of twenty dies against the read bench's worst seed (mV) | +8.8 | +7.7 | +3.3 | +6.1 | +2.0 | | `make model-spread`, doc/model_spread.md |
+| model: read-failure probability at code 1 | 2e-49 | 6e-37 | 5e-34 | 1e-45 | 6e-34 | <= 1e-9 | model, mod |
 
-The worst seed at ss_cold keeps 125 mV on the bitlines but only 16 mV on the sense nodes, and
-reads right. The model misses its agreement row at tt (+19.0 mV, signoff/pending, four recorded
-attempts); it overpredicts at every corner.
+The offset_drawn bench prints no figure at the three 1.62 V corners (its check of a full swing 1
+ns after SAE fails at +-150 mV there; doc/failures.md item 41), so its row is held at tt, where
+design review B6 sets it.
+
+Both views side by side at tt (`make views`, doc/views.md; the extraction less the schematic):
+the read slice's differential 287.6 against 135.2 mV on the schematic, which has no bitline wire
+(C_BL 7.2 fF against 17.7, so the replica trips early against the lead); access 1.96 against
+1.79 ns; read energy 4.47 against 4.16 pJ.
 
 ### Cell, energy, leakage
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
 | read static noise margin (mV) | 498 | 461 | 501 | 409 | 485 | >= 150 | snm, sch |
-| read energy per access, march average (pJ) | 6.72 | 5.22 | 8.75 | 5.39 | 5.58 | <= 3.0 at tt | march, xc |
-| standby leakage per bit, clock stopped, deselected (nA) | 0.97 | 1.46 | 15.35 | 1.51 | 4.68 | <= 2 at ff_hot (stretch) | march, xc |
+| read energy per access, march average (pJ) | 4.47 | 3.52 | 5.63 | 3.56 | 3.69 | <= 3.0 at tt | march, xc |
+| standby leakage per bit, clock stopped, deselected (nA) | 0.16 | 0.11 | 6.07 | 0.38 | 1.81 | <= 2 at ff_hot (stretch) | march, xc |
 
-Read energy misses its row: 6.72 pJ at tt against 3.0, after three recorded attempts (7.67, 6.92,
-6.72 pJ; doc/failures.md item 23). The split by block is in section 8. Leakage misses the
-stretch row at ff_hot, which gates nothing.
+Read energy misses its row: 4.47 pJ at tt against 3.0, after five recorded attempts (7.67, 6.92,
+6.72 and 6.72 pJ with the isolated latch; 4.47 with this read path, doc/failures.md items 23 and
+38). The split by block against its budget is in section 8 and doc/read_loop.md. Leakage misses
+the stretch row at ff_hot (6.07 nA a bit, from 15.35 before the new periphery), which gates
+nothing.
 
 ### Inputs
 
 | figure (ps, against CLK at the pin) | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, source |
 |---|---|---|---|---|---|---|
-| setup, A, CS, WE | 39 | 101 | 19 | 38 | 79 | dff_timing, sch |
-| hold, A, CS, WE | 61 | 112 | 38 | 75 | 75 | dff_timing, sch |
-| setup, D (negative: may come after the edge) | -97 | -96 | -85 | -137 | -83 | dff_timing, sch |
-| hold, D (its registers are clocked through the clock gate) | 177 | 290 | 128 | 221 | 213 | dff_timing, sch |
-| clock to Q of an input register | 185 | 289 | 136 | 233 | 233 | dff_timing, sch |
+| setup, A, CS, WE | 22 | 72 | 7 | 19 | 57 | dff_timing, sch |
+| hold, A, CS, WE | 68 | 117 | 45 | 82 | 81 | dff_timing, sch |
+| setup, D (behind its hold delay) | 76 | 184 | 36 | 71 | 128 | dff_timing, sch |
+| hold, D (its registers are clocked through the clock gate) | 27 | 88 | 20 | 60 | 27 | dff_timing, sch |
+| clock to Q of an input register | 185 | 288 | 136 | 233 | 234 | dff_timing, sch |
 
-Rows input_setup (at most 500 ps) and input_hold (at most 300 ps): the budgets that the
-controller's flow leaves the macro (flow/constraint.sdc). Setup: the latest change for which Q takes the datum no
-more than 10% later than with the input settled 1 ns early; hold: the earliest change after the
-edge for which it still does.
+Rows input_setup (at most 500 ps, the budget that the controller's flow leaves the macro,
+flow/constraint.sdc) and input_hold (at most 200 ps, design review B8). Setup: the latest change
+for which Q takes the datum no more than 10% later than with the input settled 1 ns early; hold:
+the earliest change after the edge for which it still does.
 
 ### Trim-search controller
 
@@ -259,8 +272,8 @@ Why one temperature: the bitlines' differential at a code is smallest hot at 1.6
 review R8), and with the sense amplifier deciding on the bitlines themselves nothing shrinks
 further when cold. The isolated latch of earlier releases lost its sense nodes' share cold, so
 the procedure trimmed at both ends and kept the larger code (doc/failures.md item 27); at sf,
-1.62 V, -40 C the new read path keeps at least 549 mV over twenty seeds at sf_hot's code (row
-sense_input_margin_sf_cold), so that step is gone.
+1.62 V, -40 C the new read path keeps at least 367 mV over twenty seeds at sf_hot's code (row
+sense_input_margin_sf_cold, section 5), so that step is gone.
 
 ## 7. The read-failure model
 
@@ -301,7 +314,9 @@ from a fixed seed.
 Per code at each corner (bench model of the run in section 5): the predicted differential
 against the transistors' sweep is in section 8 (dv_code.png); the read-failure probability per
 code in p_fail.png. Code 0 passes the search at every locked corner, so the controller returns
-code 1 (trim/codes.sp, `make trim-codes`).
+code 1 (trim/codes.sp, `make trim-codes`). Away from the corner's code the prediction departs further from the
+transistors' sweep (up to ~60 mV at ss_cold, code 0, dv_code.png): the model's twenty dies are
+simulated at the corner's code and their deviations carried to the other codes.
 
 ## 8. Plots
 

@@ -288,3 +288,9 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     24 ps late (the prediction 21 mV low). Fix: the write cycle's edge at 2.0 ns, back up 1.2 ns
     later. And a read of colpair's cell left at its operating point moved the lead by 3.7 ps (~40
     mV on the schematic): the model's stimulus writes the row before reading it.
+41. **The drawn-offset bench prints nothing at 1.62 V.** benches/offset_drawn.sp checks that SO and
+    SOB end at least 0.8 VDD apart 1 ns after SAE at vd = +-150 mV before it bisects; at ss_cold,
+    sf_hot and fs_hot that check fails on both ends (`.ci/run` on a clean clone of b685ca0), so the
+    row drawn_offset, which ran at every corner, gave no value there. Not found: the schematic
+    offset bench resolves at those corners in 234-339 ps. Fix so far: the row is held at tt, where
+    design review B6 sets the figure; the bench's window at low supply stays to be looked at.

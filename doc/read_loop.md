@@ -92,14 +92,15 @@ Where the access time goes (tt, ss_cold): CLK to ACC 0.35 and 0.52 ns (D1, pulse
 RWL0 0.55 and 0.86 ns (RWLEN, the replica's copy of a row's path); RWL0 to SAE 0.26 and 0.38 ns
 (the replica's discharge to the trip, TRIPS, SAN, SAE); SAE to Q 0.72 and 1.13 ns (the decision on
 a 0.6 um foot, 0.23 and 0.28 ns to SO and SOB VDD/5 apart, then the out latch and Q). The march's
-read access: section "Rows" of the README (row read_access). Against the plan's 2.5 ns at ss_cold,
+read access: 1.96 ns at tt and 2.98 ns at ss_cold (row read_access, the same run). Against the plan's 2.5 ns at ss_cold,
 the weak foot's slow decision and the out latch's three stages after it are where the time is.
 
-Over twenty seeds on the extraction at code 1 (`signoff sim signoff/torsa.toml read --corner C
---samples 20`), the smallest read's differential spans 354-465 mV (tt), 444-600 (ss_cold), 335-405
-(ff_hot), 363-462 (sf_hot), 260-333 (fs_hot) and 549-746 at sf, 1.62 V, -40 C: no seed stands apart
-(the ss_cold group of design review B3 is gone), and a read straight after a write differs from a
-read straight after a read by at most 0.8 mV.
+Over twenty seeds on the extraction at code 1 (`.ci/run` on a clean clone of bd72100, rows
+sense_input_margin and sense_input_margin_sf_cold; the same figures in the clean-clone run of
+b685ca0), the smallest read's differential spans 258-348 mV (tt), 297-448 (ss_cold), 225-293
+(ff_hot), 259-351 (sf_hot), 188-255 (fs_hot) and 367-559 at sf, 1.62 V, -40 C: no seed stands
+apart (the ss_cold group of design review B3 is gone), and a read straight after a write differs
+from a read straight after a read by at most 0.5 mV (row read_after_write).
 
 ## The differential
 
@@ -152,6 +153,13 @@ march on the schematic (`signoff sim signoff/torsa.toml march --corner tt --sche
 | replica cells | likewise | | 0.00 |
 | column pair (drawn) | column 0's amplifier, precharge, write driver and out latch and the replica column, simulated from the extraction as one block (their share of the rows above) | | 0.15 |
 | total | | | 2.70 |
+
+As built (`make energy`: the march at tt on colpair's extraction, then tools/energy.py;
+doc/energy_split.csv, doc/energy_split.png): 4.47 pJ. Control 1.29, sense amplifiers 1.01, out
+latches 0.48, row decoder 0.40, precharge 0.35, flip-flops 0.34, replica trim 0.33, the drawn
+column pair 0.23, hold delays 0.03, clock gate 0.02: every block but the clock gate is over its
+budget, each named with its cause in doc/failures.md item 38, and read_energy stays open in
+signoff/pending (attempt 5).
 
 The levers, block by block: a smaller amplifier at the same offset sigma (the pair by the kit's
 mismatch: sigma(Vt) ~4.2 mV for 2.0 x 0.5 um, ~21 mV at 1.0 x 0.15 um, 40 seeds at tt); SAE's
