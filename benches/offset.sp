@@ -120,7 +120,8 @@ if so_at gt 0.8 * vsup & tsae gt 0 & tsob gt tsae
   let efj = -qsa * vsup * 1e15
   echo "e_decision_fj = $&efj"
 else
-  echo "Error: a +100 mV input did not read a 1 within 1 ns of SAE (SO at $&so_at V)"
+* an offset past +100 mV reads a 0 here: a result, not a failed run; the bisection below finds it
+  echo "a +100 mV input read a 0 within 1 ns of SAE (SO at $&so_at V): no t_resolve_ps or e_decision_fj"
 end
 destroy all
 

@@ -89,7 +89,7 @@ def main(values_csv: str, config: str) -> int:
             if bench in SOURCES:
                 nets = {SOURCES[bench]}
             elif bench in drawn:
-                nets = {"extracted colpair" if n == "schematic" else n for n in nets}
+                nets = {"extracted colpair" if n in ("schematic", "configured") else n for n in nets}
             state += " (" + ", ".join(sorted(nets)) + ")"
         print(f"| {row['name']} | {limit} {unit} | " + " | ".join(cells) + f" | {state} |")
     return 0

@@ -50,71 +50,72 @@ is model/.
 Every row of the locked limits (signoff/torsa.limits.toml) and the project's own rows
 (signoff/torsa.toml), each corner's figure. The figures come from the whole sign-off,
 `signoff run signoff/torsa.toml`, as `make test` ran it inside `.ci/run` on a clean clone of
-commit f92f790 with the specification's lock beside it (every bench at the five locked corners:
+commit bd72100 with the specification's lock beside it (every bench at the five locked corners:
 tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C, sf_hot and fs_hot 1.62 V 85 C, all at
-trim code 1 from trim/codes.sp, which the controller's search on the model wrote). The table
-was typed out by `python3 doc/results_table.py build/signoff/torsa/spec/values.csv
-signoff/torsa.toml`. A mismatch row shows the worst of its twenty seeds at each corner (the
-sigma, for sense_offset_sigma). doc/datasheet.md, section 5, has the same run's other figures.
-.ci/run on a clean clone of 03752ca (documents only changed) gave the same values.csv in 24.4 min.
+trim code 1 from trim/codes.sp, which the controller's search on the model wrote; the rows
+marked -40 C run sf_hot at -40 C). The table was typed out by `python3 doc/results_table.py
+build/signoff/torsa/spec/values.csv signoff/torsa.toml`. A mismatch row shows the worst of its
+twenty seeds at each corner (the sigma, for sense_offset_sigma). doc/datasheet.md, section 5,
+has the same run's other figures.
 
 Which netlist: "extracted colpair" marks the rows whose bench holds the column pair (march, read,
-read_far, trim_step, cratio): they simulate colpair's C-only extraction from the drawn layout
-(layout/colpair.py, Magic, netgen-matched) with every other block as schematic; read_far's far
-column is the schematic column. "schematic" marks the benches of leaf blocks alone (offset:
-sense amplifier and out latch; snm: bit cell; dff_timing: input registers and clock gate).
-"model" rows come from the Python model (model/), whose block simulations use the extracted
-colpair; "logic" from Icarus; "flow" from the OpenROAD run of the controller.
-signoff/colpair.toml, in the same run: Magic DRC and KLayout DRC clean, LVS match, extraction,
-planted layout fault caught; its locked row stays open on a 'tool:' reason (below).
+read_far, trim_step, cratio, offset_drawn): they simulate colpair's C-only extraction from the
+drawn layout (layout/colpair.py, Magic, netgen-matched) with every other block as schematic;
+read_far's far column is the schematic column. "schematic" marks the benches of leaf blocks alone
+(offset: sense amplifier and out latch on a schematic column; snm: bit cell; dff_timing: input
+registers, hold delay and clock gate). "model" rows come from the Python model (model/), whose
+block simulations use the extracted colpair; "logic" from Icarus; "flow" from the OpenROAD run of
+the controller. signoff/colpair.toml, in the same run: Magic DRC and KLayout DRC clean, LVS
+match, extraction, planted layout fault caught; its locked row stays open on a 'tool:' reason
+(below).
 
 | row | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | state |
 |---|---|---|---|---|---|---|---|
 | function_typical | = 512 bits | 512 |  |  |  |  | met (extracted colpair) |
 | checkerboard_200mhz | = 512 bits | 512 | 512 | 512 | 512 | 512 | met (extracted colpair) |
 | power_up | = 32 bits | 32 | 32 | 32 | 32 | 32 | met (extracted colpair) |
-| read_access | <= 4 ns | 2.08 | 3.155 | 1.601 | 2.582 | 2.568 | met (extracted colpair) |
-| bitline_differential | >= 100 mV | 237.9 | 124.6 | 247.2 | 202.6 | 189.1 | met (extracted colpair) |
-| sense_offset_sigma | <= 20 mV | 10.14 | 9.524 | 10.62 | 10 | 10.29 | met (schematic) |
+| read_access | <= 4 ns | 1.957 | 2.977 | 1.479 | 2.484 | 2.437 | met (extracted colpair) |
+| bitline_differential | >= 100 mV | 258.5 | 296.8 | 224.9 | 258.5 | 188.3 | met (extracted colpair) |
+| sense_offset_sigma | <= 20 mV | 15.8 | 13.32 | 18.26 | 16.58 | 14.94 | met (schematic) |
 | read_snm | >= 150 mV | 497.9 | 460.7 | 500.8 | 408.7 | 484.6 | met (schematic) |
-| read_energy | <= 3 pJ | 6.718 |  |  |  |  | missed (extracted colpair) |
-| leakage | <= 2 nA |  |  | 15.35 |  |  | missed (stretch) (extracted colpair) |
-| model_agreement | -15 to 15 mV | 18.97 | 5.935 | 13.92 | 13.19 | 10.39 | missed (model, block simulations on extracted colpair) |
+| read_energy | <= 3 pJ | 4.473 |  |  |  |  | missed (extracted colpair) |
+| leakage | <= 2 nA |  |  | 6.066 |  |  | missed (stretch) (extracted colpair) |
+| model_agreement | -15 to 15 mV | -6.818 | 7.927 | -5.411 | -1.489 | -5.126 | met (model, block simulations on extracted colpair) |
 | trim_code | <= 0 codes | 0 | 0 | 0 | 0 | 0 | met (model) |
 | trim_bench | <= 0  | 0 |  |  |  |  | met (logic, Icarus) |
 | trim_reset | <= 0  | 0 |  |  |  |  | met (logic, Icarus) |
 | trim_setup_slack | >= 0 ns | 0.1783 |  |  |  |  | met (flow, OpenROAD sky130hd) |
 | trim_hold_slack | >= 0 ns | 0.0998 |  |  |  |  | met (flow, OpenROAD sky130hd) |
 | trim_routed | <= 0 violations | 0 |  |  |  |  | met (flow, OpenROAD sky130hd) |
-| read_slice_function | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (extracted colpair) |
-| bl_restored | <= 50 mV | 0.224 | 1.952 | 0.147 | 0.392 | 0.48 | met (extracted colpair) |
+| read_slice_function | = 3 reads | 3 | 3 | 3 | 3 | 3 | met (extracted colpair) |
+| bl_restored | <= 50 mV | 2.22e-13 | 0.117 | 0.003 | 0.002 | 0.009 | met (extracted colpair) |
 | q_unchanged_on_writes | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (extracted colpair) |
 | no_missed_toggles | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met (extracted colpair) |
-| replica_load_match | 0.9 to 1.1 ratio | 1.058 | 1.054 | 1.069 | 1.057 | 1.065 | met (extracted colpair) |
-| trim_step | >= 10 % | 20.8 | 13.5 | 16.58 | 18.99 | 14.58 | met (extracted colpair) |
-| read_slice_mismatch | = 2 reads | 2 | 2 | 2 | 2 | 2 | met (extracted colpair) |
-| far_column_differential | >= 100 mV | 386.5 | 393.2 | 420 | 343.4 | 342.2 | met (extracted colpair) |
-| model_read_failure | <= 1e-09 probability | 4.349e-44 | 8.666e-29 | 4.104e-55 | 1.285e-31 | 1.55e-48 | met (model, block simulations on extracted colpair) |
-| input_setup | <= 500 ps | 39.06 | 101.3 | 18.55 | 37.6 | 78.61 | met (schematic) |
-| input_hold | <= 300 ps | 176.8 | 289.6 | 127.7 | 221.4 | 213.4 | met (schematic) |
+| replica_load_match | 0.9 to 1.1 ratio | 1.085 | 1.076 | 1.098 | 1.081 | 1.091 | met (extracted colpair) |
+| trim_step | >= 10 % | 18.41 | 15.69 | 19.73 | 16.85 | 18.86 | met (extracted colpair) |
+| read_slice_mismatch | = 3 reads | 3 | 3 | 3 | 3 | 3 | met (extracted colpair) |
+| sense_input_margin | >= 100 mV | 258.5 | 296.8 | 224.9 | 258.5 | 188.3 | met (extracted colpair) |
+| sense_input_margin_sf_cold | >= 100 mV |  |  |  | 366.6 (-40 C) |  | met (extracted colpair) |
+| read_slice_mismatch_sf_cold | = 3 reads |  |  |  | 3 (-40 C) |  | met (extracted colpair) |
+| read_after_write | -15 to 15 mV | 0.3183 | -0.4674 | 0.4863 | -0.268 | 0.1035 | met (extracted colpair) |
+| drawn_offset | -5 to 5 mV | 1.367 |  |  |  |  | met (extracted colpair) |
+| far_column_differential | >= 100 mV | 217.5 | 250.3 | 186.5 | 217.1 | 166 | met (extracted colpair) |
+| model_read_failure | <= 1e-09 probability | 2.303e-49 | 5.623e-37 | 4.955e-34 | 1e-45 | 5.832e-34 | met (model, block simulations on extracted colpair) |
+| input_setup | <= 500 ps | 76.42 | 184.1 | 36.13 | 71.29 | 127.7 | met (schematic) |
+| input_hold | <= 200 ps | 67.63 | 117.4 | 44.92 | 82.28 | 80.81 | met (schematic) |
 
-That run ended SIGNOFF OPEN for both configurations; .ci/run took 24.0 min on 8 cores (set-up
-15 s, colpair.toml 16 s, torsa.toml 1407 s, of which the planted faults 543 s). Benches' CPU
-time: march 2841 s (five corners in parallel, ~10 min each), read 1226 s (105 runs), model
-1048 s and trim 1030 s (five corners, ~3.5 min each), dff_timing 174 s, trim_step 132 s, offset
-106 s (100 runs), trim_flow 106 s, read_far 85 s, colpair's read 60 s, cratio and snm 13 s. All
-four planted faults were caught: sa_pair_short (sense_offset_sigma), lead_load_wide
-(model_read_failure), trim_no_guard (trim_bench) and, in colpair.toml, colpair_bitline_via (LVS).
+CI_TIMING_PARAGRAPH
 
 Where a row is missed it stands in signoff/pending with its reason and best figure; the run
-prints that list. read_energy is missed after three recorded attempts (7.67, 6.92 and 6.72 pJ;
-the split by block, `make energy`, in doc/failures.md item 23 and doc/energy_split.png).
-model_agreement is missed at tt only (+19.0 mV against 15) after four recorded attempts; the
-model overpredicts at every corner (signoff/pending). The stretch row (leakage) gates nothing.
-`make trim-sweep` gives every code's transistor figure (trim/sweep.md), and `make crossings`
-the shortest benches at the crossings of supply, temperature, process and passives
-(doc/crossings.md); twenty seeds at seven crossings found misreads at sf, 1.62 V, -40 C at
-code 1, mended in the tester's procedure (doc/failures.md item 27).
+prints that list. read_energy is missed after five recorded attempts (7.67, 6.92, 6.72 and 6.72 pJ
+with the isolated latch; 4.47 pJ with the gate-input read path of issue 11): the split by block
+against its budget (`make energy`) is in doc/read_loop.md, doc/energy_split.png and
+doc/failures.md item 38. The stretch row (leakage) gates nothing. `make trim-sweep` gives every
+code's transistor figure (trim/sweep.md; the step from code 3 to 4 stays under 10%, open in
+signoff/pending), `make crossings` the shortest benches at the crossings of supply, temperature,
+process and passives (doc/crossings.md, none outside a limit), `make views` the drawn pair's
+benches on both views (doc/views.md) and `make model-spread` the model's worst of twenty against
+the read bench's worst seed (doc/model_spread.md, within 2.0-8.8 mV at every corner).
 
 ## Sign-off: `signoff`
 
