@@ -104,7 +104,16 @@ match, extraction, planted layout fault caught; its locked row stays open on a '
 | input_setup | <= 500 ps | 76.42 | 184.1 | 36.13 | 71.29 | 127.7 | met (schematic) |
 | input_hold | <= 200 ps | 67.63 | 117.4 | 44.92 | 82.28 | 80.81 | met (schematic) |
 
-CI_TIMING_PARAGRAPH
+That run did not end green: `.ci/run` on a clean clone of bd72100 took 33.5 min on 8 cores
+(set-up 15 s, colpair.toml 20 s, torsa.toml's rows 1324 s, its planted faults 657 s) and ended
+SIGNOFF OPEN for colpair.toml and SIGNOFF FAIL for torsa.toml, on its faults check alone: with the
+sense pair's planted fault (tests/faults/sa_pair_short.patch) 3 of the offset bench's 100 runs
+printed an error instead of an offset (an amplifier 100 mV off reads a 0 in the bench's
+resolution check), so sense_offset_sigma did not go from pass to fail. The bench now reports
+that case and goes on to the bisection (commit after bd72100, doc/failures.md item 42); only the
+faults check was rerun on a clean clone of it (below), not the whole of `.ci/run`. CI also runs
+past the 30 minutes that design review P4 aims at; the planted faults (the offset row's 100 runs
+and the model row at five corners) are most of the excess.
 
 Where a row is missed it stands in signoff/pending with its reason and best figure; the run
 prints that list. read_energy is missed after five recorded attempts (7.67, 6.92, 6.72 and 6.72 pJ

@@ -294,3 +294,10 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     row drawn_offset, which ran at every corner, gave no value there. Not found: the schematic
     offset bench resolves at those corners in 234-339 ps. Fix so far: the row is held at tt, where
     design review B6 sets the figure; the bench's window at low supply stays to be looked at.
+42. **The sense pair's planted fault errored instead of failing.** In `.ci/run` on a clean clone of
+    bd72100, the planted fault (input pair at minimum length) gave 3 of its 100 offset runs an
+    error at sf_hot: the offset bench first checks that +100 mV reads a 1 (for t_resolve_ps), and
+    an amplifier more than 100 mV off read a 0 and the bench printed an error, so the row errored
+    rather than failed and the fault counted as not caught (SIGNOFF FAIL on the faults check).
+    Fix: a +100 mV input that reads a 0 is reported without an error and the bisection still gives
+    the offset; t_resolve_ps and e_decision_fj are left out for that run.
