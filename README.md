@@ -130,9 +130,9 @@ the read bench's worst seed (doc/model_spread.md, within 2.0-8.8 mV at every cor
 
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`); the project writes no runner, parser or judge of its own for what it checks.
-Only a last line of **SIGNOFF PASS** is signed off. Today's last line is SIGNOFF OPEN for both
-configurations: every failing item is on the pending list, and that is not a sign-off (SIGNOFF
-FAIL, which CI stops on, would mean a failing item that is not listed).
+Only a last line of **SIGNOFF PASS** is signed off. The last full run (`.ci/run` on a clean clone of bd72100) ended SIGNOFF OPEN for colpair.toml
+and SIGNOFF FAIL for torsa.toml on one planted fault that errored instead of failing (Results,
+above); OPEN means every failing item is on the pending list, and that is not a sign-off.
 
 Two configurations: signoff/torsa.toml (kind models: every locked row and the project's rows,
 colpair simulated from its C-only extraction through its layout key) and signoff/colpair.toml
