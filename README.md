@@ -110,8 +110,9 @@ SIGNOFF OPEN for colpair.toml and SIGNOFF FAIL for torsa.toml, on its faults che
 sense pair's planted fault (tests/faults/sa_pair_short.patch) 3 of the offset bench's 100 runs
 printed an error instead of an offset (an amplifier 100 mV off reads a 0 in the bench's
 resolution check), so sense_offset_sigma did not go from pass to fail. The bench now reports
-that case and goes on to the bisection (commit after bd72100, doc/failures.md item 42); only the
-faults check was rerun on a clean clone of it (below), not the whole of `.ci/run`. CI also runs
+that case and goes on to the bisection (commit after bd72100, doc/failures.md item 42); its faults
+check was started again on a clean clone of it as this work stopped, with no result recorded here,
+and the whole of `.ci/run` was not rerun. CI also runs
 past the 30 minutes that design review P4 aims at; the planted faults (the offset row's 100 runs
 and the model row at five corners) are most of the excess.
 
