@@ -57,7 +57,10 @@ stand, with the drawn column pair's extraction.
 
 As built: read bench, code 1, nominal run on colpair's extraction (`signoff sim
 signoff/torsa.toml read --corner CORNER --samples 0`, then a copy of its run folder's deck with a
-wrdata of the signals, not committed), the third read (22 ns = 0). Half-supply crossings.
+wrdata of the signals, not committed), the third read (22 ns = 0), on the netlists of commit
+a4e9ef2, whose lead load was 8 um; the final 14 um load starts WL0 ~28 ps later at tt (1042 ps,
+nominal scratch rerun), and the clean-clone run of bd72100 gives 288 mV at tt and 347 mV at ss_cold
+at SAE in place of the 404 and 497 below. Half-supply crossings.
 
 | event | tt | ss_cold |
 |---|---|---|
