@@ -29,12 +29,14 @@ CQD QD 0 11f
 
 .control
 set num_threads=1
-* ---- SETUP AND HOLD against CLK at the pin, from half-supply crossings: a first edge at 1 ns sets
-* Q to the old datum, the edge under test is at 3 ns. Setup: the latest D change before it for
-* which Q takes the new datum no more than 10% later than with D settled 1 ns early; hold: the
-* earliest change back to the old datum after it for which Q still does. Both by bisection to 1 ps,
-* for each direction of the datum, the larger printed (a negative time: the input may change on
-* the other side of the edge)
+* ---- SETUP AND HOLD, counted between the PWL sources' mid-edges at the bench drivers' inputs,
+* not at the pins (the drivers delay CLK more than D): a first edge at 1 ns sets Q to the old
+* datum, the edge under test is at 3 ns. The clock gate's CS and WE are tied high, so their setup
+* as its enables is not timed here. Setup: the latest D change before it for which Q takes the
+* new datum no more than 10% later than with D settled 1 ns early; hold: the earliest change back
+* to the old datum after it for which Q still does. Both by bisection to 1 ps, for each direction
+* of the datum, the larger printed (a negative time: the input may change on the other side of
+* the edge)
 * every loop vector is made here, before the first analysis, so it lives in the const plot
 let lo = 0
 let hi = 0

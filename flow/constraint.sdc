@@ -25,9 +25,9 @@ set_false_path -hold -from [get_ports rst_n]
 # Q: valid at most 4.0 ns after CLK (datasheet t_access); its earliest change is not characterised, so 0.
 set_input_delay {*}$outside -max 4.0 [get_ports {q[*]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {q[*]}]
-# Macro setup: 0.5 ns, over the macro's 101 ps at most (A, CS, WE at ss_cold; bench dff_timing).
+# Macro setup: 0.5 ns (the macro's own input timing: datasheet section 5, Inputs).
 set_output_delay {*}$outside -max 0.5 $macro_out
-# Macro hold: 0.3 ns, over the macro's 290 ps at most (D, behind its clock gate, at ss_cold; bench dff_timing).
+# Macro hold: 0.3 ns (datasheet section 5, Inputs).
 set_output_delay {*}$outside -min -0.3 $macro_out
 # The tester strobes code, done and fail a fifth of the cycle before the next edge.
 set_output_delay {*}$outside -max 1.0 $tester_out

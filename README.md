@@ -63,7 +63,9 @@ read_far, trim_step, cratio, offset_drawn): they simulate colpair's C-only extra
 drawn layout (layout/colpair.py, Magic, netgen-matched) with every other block as schematic;
 read_far's far column is the schematic column. "schematic" marks the benches of leaf blocks alone
 (offset: sense amplifier and out latch on a schematic column; snm: bit cell; dff_timing: input
-registers, hold delay and clock gate). "model" rows come from the Python model (model/), whose
+registers, hold delay and clock gate; it counts its times from its drivers' inputs, so at the
+pins setup is longer and hold shorter, and CS and WE, which also enable the data registers' clock
+gate, need a longer setup than it gives). "model" rows come from the Python model (model/), whose
 block simulations use the extracted colpair; "logic" from Icarus; "flow" from the OpenROAD run of
 the controller. signoff/colpair.toml, in the same run: Magic DRC and KLayout DRC clean, LVS
 match, extraction, planted layout fault caught; its locked row stays open on a 'tool:' reason

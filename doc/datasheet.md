@@ -69,9 +69,9 @@ bench and run.
 | TRIM2..TRIM0 | in | replica trim code, static; code 0 the fastest (8 replica cells), code 7 the slowest (1 cell); a write uses code 7 whatever TRIM holds |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-Loads as simulated: Q drives 12 fF (bench read) or the march's load; every input is driven by a
-CMOS inverter on its own supply with 100 ps edges (CLK: ~100 ps with the 22 registers and the
-control, ~60 fF).
+Loads as simulated: Q drives 12 fF (bench read) or 10 fF (bench march); every input is driven
+by a CMOS inverter on its own supply with 100 ps edges (CLK: ~100 ps with the 22 registers and
+the control, ~60 fF).
 
 ## 3. Timing
 
@@ -92,10 +92,9 @@ control, ~60 fF).
           SAE   _________/~~~~~~\____     (sense-enable at the replica's trip: the amplifier decides)
 ```
 
-- Inputs: setup at most 184 ps and hold at most 117 ps, both at ss_cold, the worst corner; the
-  data inputs pass a hold delay (dhold) ahead of their registers, which are clocked through the
-  clock gate (section 5, bench dff_timing). The march changes the inputs 2.5 ns
-  from the edge.
+- Inputs: setup and hold in section 5, Inputs (the table, and the sentence under it on CS and
+  WE); the data inputs pass a hold delay (dhold) ahead of their registers, which are clocked
+  through the clock gate. The march changes the inputs 2.5 ns from the edge.
 - A read: CLK's edge starts the access latch; the precharge turns off, the replica word lines
   rise, the data word line follows a fixed lead later; the replica's trip fires sense-enable, and
   the sense amplifiers, whose inputs are gates on the bitlines, decide on the bitlines' own
@@ -151,11 +150,11 @@ colpair, **sch** schematic, **mod** model.
 | access time, CLK to Q (ns), slowest bit of the march | 1.96 | 2.98 | 1.48 | 2.48 | 2.44 | <= 4.0 | march, xc |
 | cycle: checkerboard and inverse at 200 MHz (bits right of 512) | 512 | 512 | 512 | 512 | 512 | 512 | march, xc |
 | power-up: words written and read in the first four cycles (bits of 32) | 32 | 32 | 32 | 32 | 32 | 32 | march, xc |
-| bitline differential at SAE, nominal (mV) | 288 | 347 | 247 | 289 | 209 | | read, xc |
-| bitline differential at SAE, worst of twenty seeds (mV): the amplifier's input when it decides | 259 | 297 | 225 | 259 | 188 | >= 100 | read, xc |
+| bitline differential at SAE, nominal, data column 0 of the read slice (mV) | 288 | 347 | 247 | 289 | 209 | | read, xc |
+| bitline differential at SAE, worst of twenty seeds, data column 0 of the read slice (mV): the amplifier's input when it decides | 259 | 297 | 225 | 259 | 188 | >= 100 | read, xc |
 | the same at sf, 1.62 V, -40 C, at sf_hot's code, worst of twenty seeds (mV) | | | | 367 | | >= 100 | read, xc |
 | read straight after a write less straight after a read, worst of twenty seeds (mV) | 0.3 | -0.5 | 0.5 | -0.3 | 0.1 | -15 to 15 | read, xc |
-| reads right, twenty seeds x 3 reads | 60 | 60 | 60 | 60 | 60 | 60 | read, xc |
+| reads right, twenty seeds x 3 reads, data column 0 of the read slice | 60 | 60 | 60 | 60 | 60 | 60 | read, xc |
 | SAE at half supply to SO and SOB VDD/5 apart, nominal (ps) | 229 | 279 | 192 | 283 | 355 | | read, xc |
 | sense amplifier offset sigma, twenty seeds, floating bitlines (mV) | 15.8 | 13.3 | 18.3 | 16.6 | 14.9 | <= 20 | offset, sch |
 | sense amplifier offset inside the drawn pair, nominal (mV); schematic -0.65 | 1.37 | | | | | -5 to 5 | offset_drawn, xc |
@@ -184,8 +183,10 @@ the read slice's differential 287.6 against 135.2 mV on the schematic, which has
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
 | read static noise margin (mV) | 498 | 461 | 501 | 409 | 485 | >= 150 | snm, sch |
-| read energy per access, march average (pJ) | 4.47 | 3.52 | 5.63 | 3.56 | 3.69 | <= 3.0 at tt | march, xc |
+| read energy per access, march average, D held during reads, 10 fF on each Q (pJ) | 4.47 | 3.52 | 5.63 | 3.56 | 3.69 | <= 3.0 at tt | march, xc |
 | standby leakage per bit, clock stopped, deselected (nA) | 0.16 | 0.11 | 6.07 | 0.38 | 1.81 | <= 2 at ff_hot (stretch) | march, xc |
+
+D changing during a read adds its hold delays' switching to the read.
 
 Read energy misses its row: 4.47 pJ at tt against 3.0, after five recorded attempts (7.67, 6.92,
 6.72 and 6.72 pJ with the isolated latch; 4.47 with this read path, doc/failures.md items 23 and
@@ -195,13 +196,16 @@ nothing.
 
 ### Inputs
 
-| figure (ps, against CLK at the pin) | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, source |
+| figure (ps; counted from the bench drivers' inputs; at the pins setup is longer and hold shorter) | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, source |
 |---|---|---|---|---|---|---|
-| setup, A, CS, WE | 22 | 72 | 7 | 19 | 57 | dff_timing, sch |
+| setup, A | 22 | 72 | 7 | 19 | 57 | dff_timing, sch |
 | hold, A, CS, WE | 68 | 117 | 45 | 82 | 81 | dff_timing, sch |
 | setup, D (behind its hold delay) | 76 | 184 | 36 | 71 | 128 | dff_timing, sch |
 | hold, D (its registers are clocked through the clock gate) | 27 | 88 | 20 | 60 | 27 | dff_timing, sch |
 | clock to Q of an input register | 185 | 288 | 136 | 233 | 234 | dff_timing, sch |
+
+CS and WE also enable the data registers' clock gate and need a longer setup than this table
+gives; a write whose inputs settle within it can store the previous write's data.
 
 Rows input_setup (at most 500 ps, the budget that the controller's flow leaves the macro,
 flow/constraint.sdc) and input_hold (at most 200 ps, design review B8). Setup: the latest change
@@ -242,8 +246,9 @@ The code is found on the tester with the trim-search controller, `trim_search`
 
 After reset: clk_en, cs, we, a, d, done and fail 0; code and trim 7 (the slowest, safest code).
 After done, trim equals code. The controller's outputs to the macro leave it 0.5 ns of setup
-and 0.3 ns of hold at 200 MHz, over the macro's own input setup and hold (section 3, bench
-dff_timing); Q is taken 4.0 ns after the edge at the latest (flow/constraint.sdc).
+and 0.3 ns of hold at 200 MHz (flow/constraint.sdc); the macro's own input timing is in section
+5, Inputs. q is registered at the next edge, so the search does not screen access time;
+flow/constraint.sdc budgets Q at 4.0 ns for the controller's own timing.
 
 ### The search
 
