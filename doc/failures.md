@@ -301,3 +301,11 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     rather than failed and the fault counted as not caught (SIGNOFF FAIL on the faults check).
     Fix: a +100 mV input that reads a 0 is reported without an error and the bisection still gives
     the offset; t_resolve_ps and e_decision_fj are left out for that run.
+43. **The model and trim benches timed out.** In `.ci/run` on a clean clone of 392b0b3 (the same
+    netlists as bd72100), bench model had not finished at any of the five corners when its
+    10-minute time-out ended it (at tt, 14 of its 20 seeded dies were simulated), nor had bench
+    trim, which runs the model first: model_agreement, model_read_failure and trim_code gave no
+    value, and the planted fault lead_load_wide, aimed at model_read_failure, could catch nothing
+    (SIGNOFF FAIL). A seed's timing block took ~60 s with both benches' ten model runs and the
+    other benches sharing the 8 cores, against 22 s for the nominal die at the start of the same
+    run. Fix: both benches' time-out is 30 minutes; the simulations are unchanged.
