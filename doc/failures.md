@@ -308,4 +308,5 @@ run that showed them (scratch runs are ngspice on the corner's model header, not
     value, and the planted fault lead_load_wide, aimed at model_read_failure, could catch nothing
     (SIGNOFF FAIL). A seed's timing block took ~60 s with both benches' ten model runs and the
     other benches sharing the 8 cores, against 22 s for the nominal die at the start of the same
-    run. Fix: both benches' time-out is 30 minutes; the simulations are unchanged.
+    run. Fix: both benches' time-out is 30 minutes, then 46 (three times the longest run, 902 s,
+    in `.ci/run` on a clean clone of 9bb8f13); the simulations are unchanged.
