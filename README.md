@@ -147,7 +147,7 @@ locked bitline_differential row of torsa.toml, on the same extraction, stands in
 
 ## Two commands on a fresh machine
 
-    make          # the whole-macro march at typical, printing its figures (~10 min; exits 1, as read_energy misses its row)
+    make          # the whole-macro march at typical, printing its figures (~10 min; make exits 2: signoff sim exits 1, as read_energy misses its row)
     make test     # Python tests, the column pair's GDS, `signoff run` on every configuration in signoff/, then signoff/pending
 
 `.ci/run` installs what these use (make and python3-venv from Debian where missing; numpy,
