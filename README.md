@@ -109,14 +109,14 @@ match, extraction, planted layout fault caught; its locked row stays open on a '
 That run ended SIGNOFF FAIL for torsa.toml on its faults check alone: with the sense pair's
 planted fault (tests/faults/sa_pair_short.patch) 3 of the offset bench's 100 runs printed an error
 instead of an offset, so sense_offset_sigma did not go from pass to fail (fixed since,
-doc/failures.md item 42). The last full run, `.ci/run` on a clean clone of 9bb8f13 (the same
-netlists; issue 21's corrections to the documents and a 30-minute time-out for benches model and
+doc/failures.md item 42). The last full run, `.ci/run` on a clean clone of 3268267 (the same
+netlists; issue 21's corrections to the documents and a 46-minute time-out for benches model and
 trim, doc/failures.md item 43), gave the same figure in every cell of this table and ended SIGNOFF
-OPEN for both configurations, every failing item on the pending list, exit 0. It took 64.4 min on
-8 cores (set-up 24 s, colpair.toml 42 s, torsa.toml 3797 s: its rows 2326 s, its planted faults
-1471 s), over twice the 30 minutes that design review P4 aims at: the model's twenty dies run
-twice at each corner (benches model and trim, up to 902 s a run) and again under the planted fault
-aimed at the model, and the planted faults rerun their rows at every corner.
+OPEN for both configurations, every failing item on the pending list, exit 0. It took 59.6 min on
+8 cores (set-up 26 s, colpair.toml 41 s, torsa.toml 3507 s: its rows 2309 s, its planted faults
+1197 s), about twice the 30 minutes that design review P4 aims at: the model's twenty dies run
+twice at each corner (benches model and trim, up to 845 s a run) and again under the planted fault
+aimed at the model, and the planted faults rerun their rows at every corner (design review G6).
 
 Where a row is missed it stands in signoff/pending with its reason and best figure; the run
 prints that list. read_energy is missed after five recorded attempts (7.67, 6.92, 6.72 and 6.72 pJ
@@ -134,7 +134,7 @@ the read bench's worst seed (doc/model_spread.md, within 2.0-8.8 mV at every cor
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`); the project writes no runner, parser or judge of its own for what it checks.
 Only a last line of **SIGNOFF PASS** is signed off. The last full run (`.ci/run` on a clean
-clone of 9bb8f13) ended SIGNOFF OPEN for colpair.toml and for torsa.toml (Results, above); OPEN
+clone of 3268267) ended SIGNOFF OPEN for colpair.toml and for torsa.toml (Results, above); OPEN
 means every failing item is on the pending list, and that is not a sign-off.
 
 Two configurations: signoff/torsa.toml (kind models: every locked row and the project's rows,
